@@ -1,0 +1,42 @@
+Ardvane small-signal response, 10 MHz range
+.include cells/ardvane.sp
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 0
+Rrange range range_lo 1k
+
+* SOURCE
+Iin inn inp dc 0 ac 1
+Rsource inp inn 2k
+Csource inp inn 2p
+
+* FILTER WITH ITS BRANCHES ON AMMETERS
+Xdut inp inn outp outn iref range_lo vdd 0
++ outp outn rfbp rfbn rfbp rfbn
++ tiap tian chfp chfn rejp rejn vdd vdd
++ ardvane_core
+Vtiap inp tiap 0
+Vtian inn tian 0
+Vchfp inp chfp 0
+Vchfn inn chfn 0
+Vrejp inp rejp 0
+Vrejn inn rejn 0
+
+* LOAD
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd} v(rfbp)={0.463*vdd} v(rfbn)={0.463*vdd}
+
+.control
+ac dec 100 100k 1g
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata ac.txt vout vin i(vtiap) i(vchfp) i(vrejp)
+.endc
+.end

@@ -1,0 +1,42 @@
+Ardvane two-tone intermodulation, 10 MHz range
+.include cells/ardvane.sp
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 0
+Rrange range range_lo 1k
+
+* TWO 1 MA TONES
+Itone50 inn inp dc 0 ac 1 sin(0 1m 50meg)
+Itone90 inn inp dc 0 sin(0 1m 90meg)
+Rsource inp inn 2k
+Csource inp inn 2p
+
+Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+
+* LOAD
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+
+.options method=gear reltol=1e-4
+.save v(outp) v(outn) v(inp) v(inn)
+.control
+ac dec 50 1meg 100meg
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata im3_ac.txt vout
+
+* The 10 MHz product repeats every 100 ns, so 1 us after 0.4 us of settling is coherent.
+tran 0.1n 1.4u 0 0.1n
+linearize v(outp) v(outn) v(inp) v(inn)
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+wrdata im3_tran.txt vout vin
+.endc
+.end

@@ -1,0 +1,35 @@
+Ardvane input-referred noise, 10 MHz range
+.include cells/ardvane.sp
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 0
+Rrange range range_lo 1k
+
+* SOURCE, NOISELESS
+Iin inn inp dc 0 ac 1
+Rsource inp inn 2k noisy=0
+Csource inp inn 2p
+
+Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+
+* LOAD
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+
+.control
+noise v(outp,outn) iin dec 20 10k 10meg 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+print in_rms_na
+print all > noise_totals.txt
+.endc
+.end

@@ -1,0 +1,40 @@
+Ardvane 0.4 mA step, both ranges
+.include cells/ardvane.sp
+.param range_level=0
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 {range_level*vdd}
+Rrange range range_lo 1k
+
+* STEP WITH 1 NS EDGES
+Istep inn inp dc 0 pwl(0 0 100n 0 101n 0.4m)
+Rsource inp inn 2k
+Csource inp inn 2p
+
+Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+
+* LOAD
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+
+.options method=gear reltol=1e-4
+.save v(outp) v(outn)
+.control
+tran 0.5n 700n 0 0.5n
+let vout = v(outp) - v(outn)
+wrdata step.txt vout
+
+alterparam range_level=1
+reset
+tran 2n 2.1u 0 2n
+let vout = v(outp) - v(outn)
+wrdata step_low.txt vout
+.endc
+.end

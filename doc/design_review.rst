@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design by engineers who had no part in it. They worked
+concrete cases by hand at the worst corners and reported the faults that they could show.
+A second reading of the plan later added two cases on the bias and on start-up (rows 12
+and 13). Each serious case is covered by a bench row or a test in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Transimpedance counted per side. With the floating source, (outp - outn)/I is twice
+       RTIA, so a 1.01 kOhm RTIA reads 66 dBOhm and the 0.4 mA step leaves the output range.
+     - serious
+     - One convention for every differential figure, RTIA near 506 Ohm a side and the input
+       network at half the impedance.
+     - Row ``tz_1mhz`` at every corner; ``tests/test_benches.py`` reads a plain 1 kOhm as
+       60.0 dBOhm and 1000 Ohm through the benches' own drive and probes.
+   * - 2
+     - Input-impedance budget added magnitudes and missed the resonance of the active
+       branches with Chf from 100 to 200 MHz (24 to 36 Ohm at ss hot).
+     - serious
+     - Complex per-side admittances, TIA GBW of 400 MHz or more with its load, Chf sized to
+       hold 100 to 200 MHz alone, and a slow corner with low passives.
+     - Row ``zin`` at every corner; the ac bench prints each branch's conductance and
+       susceptance at 40, 50, 90 and 200 MHz.
+   * - 3
+     - The 10 MHz product of two 1 mA tones reaches 3.7 uA (5.2 uA cold) through weak-
+       inversion input pairs.
+     - serious
+     - Input impedance of 12 Ohm or less at 50 and 90 MHz, input pairs at gm/Id of 12 or less.
+     - Row ``im3`` at every corner; the im3 bench prints the tone swing at the inputs.
+   * - 4
+     - Low range loses phase margin when the bias halves while the banks load the outputs.
+     - serious
+     - Output stages keep full current, first stages halve, the TIA Miller capacitance
+       switches up.
+     - Row ``pm_low`` (loops bench, both ranges) and the step bench in both ranges.
+   * - 5
+     - The low range does not scale by four, because Chf, the source and the Miller
+       capacitors stay.
+     - serious
+     - Bank values are set from the low-range simulation.
+     - Rows ``bw_low`` and ``rejection_low`` at every corner.
+   * - 6
+     - The rejamp summing node had no DC path, so an offset drives its output to a rail.
+     - serious
+     - Rdc (0.4 MOhm rppd) from each output to its summing node.
+     - The startup bench fails unless the rejamp inputs and outputs end within 50 mV of VCM.
+   * - 7
+     - Off bank units held through switches stay in circuit, raising the noise gain and
+       moving the band edge.
+     - serious
+     - Inner plates held through 100 kOhm or more, the Cin bank switched at the rejamp side.
+     - ac and noise benches in the 10 MHz range with every bank present and off.
+   * - 8
+     - The TIA loop crosses lower and with more lag than planned because of the negative
+       conductance of the rejection branch.
+     - serious
+     - tia_opamp designed against the real input node, Rin in series with Cin, Rz small.
+     - Row ``tia_pm`` from the loops bench with the rejection path in place.
+   * - 9
+     - Cx at the output side of the twin-T gives its resistor a noise gain near 17.
+     - minor
+     - Cx at the summing-node side.
+     - The noise bench prints its largest contributors.
+   * - 10
+     - The rppd temperature figures were low, so RTIA was off centre.
+     - minor
+     - RTIA re-centred near 506 Ohm with its contacts counted.
+     - Row ``tz_1mhz`` at ss_hot_highrc and ff_cold_lowrc.
+   * - 11
+     - The CI time table summed to more than its target.
+     - minor
+     - Shortest coherent windows, circuit faults aimed at ac rows, mismatch at tt only.
+     - The wall time of each bench group is taken from the first full run.
+   * - 12
+     - VCM made from iref through rppd follows the resistor corner (0.45 to 0.55 V), which
+       starves the tails at ss cold and raises bank switch resistance about sixfold at ss,
+       -20 C and high passives.
+     - serious
+     - VCM taken from vdd by a divider of like rppd resistors, 0.463 vdd.
+     - The bias cell's bench at every corner; the low-range ac bench run once at ss, -20 C,
+       1.08 V with high passives (see the results in the README).
+   * - 13
+     - The start-up row could pass with the rejamp latched off, since only the TIA outputs
+       were judged.
+     - serious
+     - Start-up counts as settled only when the TIA outputs and the rejamp inputs and outputs
+       sit near VCM, for a 1 us ramp, a 100 us ramp and a reference that arrives 3 us late.
+     - Row ``startup`` (startup bench); ``tests/test_benches.py`` fails a latched rejamp.

@@ -1,0 +1,5 @@
+import sys
+
+from .benches import main
+
+main(sys.argv[1:])

@@ -1,0 +1,173 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import figures
+from .data import BenchDataError, read_ac, read_tran
+
+BRANCHES = ("tia", "chf", "rej")
+LOOPS = ("tia", "tia_cm", "rej", "rej_cm")
+
+
+def _show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ac(folder, low=False):
+    if low:
+        frequency, vectors = read_ac(folder / "ac_low.txt", ("vout", "vin"))
+    else:
+        frequency, vectors = read_ac(folder / "ac.txt", ("vout", "vin", *BRANCHES))
+    transimpedance, impedance = vectors["vout"], vectors["vin"]
+    _show("tz_1mhz_dbohm", figures.db(figures.at(frequency, transimpedance, 1e6)))
+    _show("bw_mhz", figures.bandwidth(frequency, transimpedance) / 1e6)
+    if low:
+        _show("rejection_12m5_db", figures.rejection_db(frequency, transimpedance, 12.5e6))
+        return
+    _show("rejection_50mhz_db", figures.rejection_db(frequency, transimpedance, 50e6))
+    worst, where = figures.largest(frequency, impedance, 40e6, 200e6)
+    _show("zin_max_ohm", worst)
+    _show("zin_max_freq_mhz", where / 1e6)
+    for point in (40e6, 50e6, 90e6, 200e6):
+        side = figures.at(frequency, impedance, point) / 2
+        for branch in BRANCHES:
+            admittance = figures.at(frequency, vectors[branch], point) / side
+            _show(f"g_{branch}_{point / 1e6:.0f}mhz_ms", admittance.real * 1e3)
+            _show(f"b_{branch}_{point / 1e6:.0f}mhz_ms", admittance.imag * 1e3)
+
+
+def noise(folder):
+    path = folder / "noise_totals.txt"
+    if not path.is_file():
+        raise BenchDataError(f"{path} is missing")
+    found, whole = {}, None
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*inoise_total(?:_(\S+))?\s+=\s+(\S+)\s*", line)
+        if match and match[1]:
+            found[match[1]] = float(match[2])
+        elif match:
+            whole = float(match[2])
+    # A device's total comes with its parts (name_flicker, name_idid and so on), whose units differ.
+    totals = {name: value for name, value in found.items()
+              if not any(name[:index] in found for index, letter in enumerate(name) if letter == "_")}
+    if whole is None or not totals:
+        raise BenchDataError(f"{path} lacks the total input noise or the share of each device")
+    summed = sum(value ** 2 for value in totals.values())
+    if abs(summed - whole ** 2) > 0.02 * whole ** 2:
+        raise BenchDataError(f"the devices' shares add to {summed ** 0.5 * 1e9:.1f} nA, not the total {whole * 1e9:.1f} nA")
+    for rank, (device, value) in enumerate(sorted(totals.items(), key=lambda item: -item[1])[:6], 1):
+        print(f"noise contributor {rank}: {device} {value * 1e9:.1f} nA rms, {100 * value ** 2 / whole ** 2:.1f}% of the power")
+
+
+def im3(folder):
+    frequency, response = read_ac(folder / "im3_ac.txt", ("vout",))
+    time, waves = read_tran(folder / "im3_tran.txt", ("vout", "vin"))
+    gain = abs(figures.at(frequency, response["vout"], 10e6))
+    product, _ = figures.tone(time, waves["vout"], 10e6, 0.4e-6, 1.4e-6)
+    _show("im_10mhz_ua", product / gain * 1e6)
+    _show("im_out_10mhz_mv", product * 1e3)
+    for tone in (50e6, 90e6):
+        swing, _ = figures.tone(time, waves["vin"], tone, 0.4e-6, 1.4e-6)
+        _show(f"swing_{tone / 1e6:.0f}mhz_mv", swing * 1e3)
+
+
+def function(folder):
+    time, waves = read_tran(folder / "function.txt", ("vout",))
+    wanted, _ = figures.tone(time, waves["vout"], 1e6, 1.5e-6, 2.5e-6)
+    blocker, _ = figures.tone(time, waves["vout"], 50e6, 1.5e-6, 2.5e-6)
+    gain = figures.db(wanted / 100e-6)
+    _show("tone_dbohm", gain)
+    _show("blocker_rejection_db", gain - figures.db(blocker / 1e-3))
+
+
+def loops(folder):
+    names = ("tia_ap", "tia_an", "tia_np", "tia_nn", "tia_ip", "tia_in", "rej_ap", "rej_an", "rej_np", "rej_nn", "rej_ip", "rej_in")
+    sweep, vectors = read_ac(folder / "loops.txt", names, sweeps=16)
+    margins = {}
+    for level in (0, 1):
+        for number, (loop, sign) in enumerate((("tia", -1), ("tia", 1), ("rej", -1), ("rej", 1))):
+            voltage_run = 8 * level + 2 * number
+            current_run = voltage_run + 1
+
+            def half(name, run):
+                return (vectors[f"{loop}_{name}p"][run] + sign * vectors[f"{loop}_{name}n"][run]) / 2
+
+            # The ammeter's current runs from the network into the amplifier.
+            gain = figures.loop_gain(half("a", voltage_run), half("n", voltage_run), -half("i", current_run))
+            where, margin = figures.worst_margin(sweep, gain)
+            name = loop + ("_cm" if sign > 0 else "")
+            margins[name, level] = margin
+            suffix = "_low" if level else ""
+            _show(f"{name}{suffix}_fc_mhz", where / 1e6)
+            _show(f"{name}{suffix}_pm_deg", margin)
+    _show("pm_low_deg", min(margin for (name, level), margin in margins.items() if level))
+
+
+def step(folder):
+    for name, suffix in (("step.txt", ""), ("step_low.txt", "_low")):
+        time, waves = read_tran(folder / name, ("vout",))
+        output = waves["vout"]
+        before = output[time < 100e-9]
+        if not before.size:
+            raise BenchDataError(f"{name} starts after the step")
+        initial, final = before[-1], output[-1]
+        size = final - initial
+        if abs(size) < 1e-3:
+            raise BenchDataError(f"{name}: the output moved by {size * 1e3:.3f} mV, so the step did not pass")
+        _show(f"settle{suffix}_ns", figures.settle_time(time, output, 100e-9, 0.01 * abs(size)) * 1e9)
+        _show(f"overshoot{suffix}_pct", max(0.0, float(np.max((output[time > 100e-9] - final) / size)) * 100))
+
+
+STARTUP = ("vdd", "outp", "outn", "vcm", "sump", "sumn", "rejp", "rejn", "idd", "itia", "irej")
+
+
+def _settled(time, waves, since):
+    """Time from since until the outputs hold their levels and every amplifier node sits near VCM."""
+    vcm = waves["vcm"][-1]
+    for name in ("outp", "outn", "sump", "sumn", "rejp", "rejn"):
+        level = waves[name][-1]
+        if abs(level - vcm) > 0.05:
+            raise BenchDataError(f"{name} ends at {level:.3f} V, more than 50 mV from VCM ({vcm:.3f} V)")
+    latest = max(figures.settle_time(time, waves[name], since, 0.005) for name in ("outp", "outn"))
+    near = max(figures.settle_time(time, waves[name], since, 0.05, vcm) for name in ("sump", "sumn", "rejp", "rejn"))
+    return max(latest, near)
+
+
+def startup(folder):
+    time, waves = read_tran(folder / "startup.txt", STARTUP)
+    _show("settle_us", _settled(time, waves, 0.0) * 1e6)
+    late = time > time[-1] - 1e-6
+    supply = np.mean(waves["vdd"][late])
+    # The supply's current flows into its positive node; the ammeters' flows on into each amplifier.
+    total = -np.mean(waves["idd"][late]) * supply * 1e3
+    tia, rej = (np.mean(waves[name][late]) * supply * 1e3 for name in ("itia", "irej"))
+    _show("power_mw", total)
+    _show("power_tia_mw", tia)
+    _show("power_rej_mw", rej)
+    _show("power_rest_mw", total - tia - rej)
+    _show("vcm_v", waves["vcm"][-1])
+    _show("rej_in_cm_v", (waves["sump"][-1] + waves["sumn"][-1]) / 2)
+    _show("rej_out_cm_v", (waves["rejp"][-1] + waves["rejn"][-1]) / 2)
+    _show("out_cm_v", (waves["outp"][-1] + waves["outn"][-1]) / 2)
+    time, waves = read_tran(folder / "startup_slow.txt", STARTUP)
+    _show("settle_slow_us", _settled(time, waves, 100e-6) * 1e6)
+    time, waves = read_tran(folder / "startup_late.txt", STARTUP)
+    _show("settle_late_iref_us", _settled(time, waves, 3.1e-6) * 1e6)
+
+
+BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "noise": noise, "im3": im3,
+           "function": function, "loops": loops, "step": step, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m meas {{{','.join(BENCHES)}}}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set, so there is no run folder to read")
+    try:
+        BENCHES[argv[0]](Path(folder))
+    except BenchDataError as error:
+        raise SystemExit(f"error: {argv[0]}: {error}") from None

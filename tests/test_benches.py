@@ -1,0 +1,167 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import benches, figures
+from meas.data import BenchDataError, read_ac
+
+from test_figures import FREQUENCY, injections, two_pole_loop
+
+CASES = Path(__file__).parent / "cases"
+
+
+def printed(capsys):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in capsys.readouterr().out.splitlines() if "=" in line)}
+
+
+def write_ac(path, frequency, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, np.real(vector), np.imag(vector)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_a_plain_kilohm_reads_60_dbohm_and_1000_ohm(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    shutil.copy(CASES / "convention.sp", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "convention.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    frequency, vectors = read_ac(tmp_path / "convention.txt", ("vout", "vin"))
+    assert figures.db(figures.at(frequency, vectors["vout"], 1e6)) == pytest.approx(60.0, abs=0.001)
+    assert np.angle(figures.at(frequency, vectors["vout"], 1e6)) == pytest.approx(0, abs=1e-6)
+    assert figures.largest(frequency, vectors["vin"], 40e6, 200e6)[0] == pytest.approx(1000, abs=0.01)
+
+
+def test_ac_figures_of_a_known_filter(tmp_path, capsys):
+    frequency = np.logspace(5, 9, 401)
+    transimpedance = 1000 / (1 + 1j * frequency / 10e6) ** 2
+    side = 5 + 2j * np.pi * frequency * 1e-9
+    branches = [np.full(frequency.shape, share, dtype=complex) for share in (0.5, 0.3, 0.2)]
+    write_ac(tmp_path / "ac.txt", frequency, [transimpedance, 2 * side, *branches])
+    benches.ac(tmp_path)
+    found = printed(capsys)
+    assert found["tz_1mhz_dbohm"] == pytest.approx(60 - 20 * np.log10(1.01), abs=0.005)
+    assert found["rejection_50mhz_db"] == pytest.approx(20 * np.log10(26 / 1.01), abs=0.01)
+    assert found["zin_max_ohm"] == pytest.approx(2 * abs(5 + 2j * np.pi * 200e6 * 1e-9), rel=1e-3)
+    assert found["zin_max_freq_mhz"] == pytest.approx(200)
+    assert found["g_tia_40mhz_ms"] == pytest.approx(500 * (1 / side[np.argmin(abs(frequency - 40e6))]).real, rel=0.02)
+    assert 6 < found["bw_mhz"] < 7
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "1e6 nan 0 1e6 0 0\n2e6 1 0 2e6 0 0\n", "1e6 1 0 1e6 x 0\n2e6 1 0 2e6 1 0\n"])
+def test_ac_low_refuses_a_missing_short_or_garbled_file(tmp_path, text):
+    if text:
+        (tmp_path / "ac_low.txt").write_text(text)
+    with pytest.raises(BenchDataError):
+        benches.ac(tmp_path, low=True)
+
+
+@pytest.mark.parametrize("size", [0.4, -0.4])
+def test_step_settling_on_either_edge(tmp_path, capsys, size):
+    for name, tau in (("step.txt", 20e-9), ("step_low.txt", 80e-9)):
+        time = np.linspace(0, 2.1e-6, 4201)
+        wave = 0.01 + np.where(time < 100e-9, 0, size * (1 - np.exp(-(time - 100e-9) / tau)))
+        np.savetxt(tmp_path / name, np.column_stack([time, wave]))
+    benches.step(tmp_path)
+    found = printed(capsys)
+    assert found["settle_ns"] == pytest.approx(20 * np.log(100), rel=0.02)
+    assert found["settle_low_ns"] == pytest.approx(80 * np.log(100), rel=0.02)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+def write_loops(path, margins_by_run):
+    """Sixteen probe sweeps for loops with second poles placed to give the listed margins."""
+    columns = []
+    for level in (0, 1):
+        for second_pole, sign in margins_by_run[level]:
+            loop = two_pole_loop(1000, 1e6, second_pole)
+            amplifier, network, current = injections(loop, 20.0, 1e-3 + 2j * np.pi * FREQUENCY * 10e-12)
+            other = np.zeros_like(FREQUENCY)
+            for run in ("voltage", "current"):
+                if run == "voltage":
+                    half = {"a": amplifier, "n": network, "i": np.zeros_like(FREQUENCY)}
+                else:
+                    half = {"a": np.zeros_like(FREQUENCY), "n": np.zeros_like(FREQUENCY), "i": -current}
+                # Differential runs put the n side in antiphase, common-mode runs in phase.
+                sides = [half[name] * factor for name in ("a", "n", "i") for factor in (1, sign)]
+                columns.append(sides)
+    rows = []
+    for index, sides in enumerate(columns):
+        loop_number = (index % 8) // 4
+        vectors = sides + [other] * 6 if loop_number == 0 else [other] * 6 + sides
+        block = []
+        for vector in vectors:
+            block += [FREQUENCY, np.real(vector), np.imag(vector)]
+        rows.append(np.column_stack(block))
+    np.savetxt(path, np.vstack(rows))
+
+
+@pytest.mark.parametrize("low_poles", [(100e6, 300e6), (300e6, 100e6)])
+def test_loops_reads_each_margin_and_the_worst_low_range_one(tmp_path, capsys, low_poles):
+    normal = [(300e6, -1), (400e6, 1), (200e6, -1), (500e6, 1)]
+    low = [(low_poles[0], -1), (low_poles[1], 1), (250e6, -1), (600e6, 1)]
+    write_loops(tmp_path / "loops.txt", [normal, low])
+    benches.loops(tmp_path)
+    found = printed(capsys)
+    for name, (pole, _) in zip(("tia", "tia_cm", "rej", "rej_cm"), normal):
+        assert found[f"{name}_pm_deg"] == pytest.approx(figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, pole))[1], abs=0.01)
+    worst = figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, 100e6))[1]
+    assert found["pm_low_deg"] == pytest.approx(worst, abs=0.01)
+    assert found["tia_low_pm_deg" if low_poles[0] < low_poles[1] else "tia_cm_low_pm_deg"] == pytest.approx(worst, abs=0.01)
+
+
+def test_loops_refuses_a_short_file(tmp_path):
+    write_loops(tmp_path / "loops.txt", [[(300e6, -1)] * 4, [(300e6, -1)] * 4])
+    text = (tmp_path / "loops.txt").read_text().splitlines()
+    (tmp_path / "loops.txt").write_text("\n".join(text[: len(text) // 2]))
+    with pytest.raises(BenchDataError):
+        benches.loops(tmp_path)
+
+
+def write_startup(path, rejamp_end):
+    time = np.linspace(0, 10e-6, 2001)
+    ramp = np.clip(time / 1e-6, 0, 1)
+    vcm = 0.556 * ramp
+    settle = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.3e-6)
+    outputs = vcm * settle
+    rejamp = vcm * settle + (rejamp_end - 0.556) * settle
+    current = -8e-3 * ramp
+    table = [time, 1.2 * ramp, time, outputs, time, outputs, time, vcm, time, rejamp, time, rejamp, time, rejamp, time, rejamp,
+             time, current, time, -0.4 * current, time, -0.5 * current]
+    np.savetxt(path, np.column_stack(table))
+
+
+def test_startup_settles_and_splits_power(tmp_path, capsys):
+    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
+        write_startup(tmp_path / name, 0.556)
+    benches.startup(tmp_path)
+    found = printed(capsys)
+    assert found["power_mw"] == pytest.approx(9.6, rel=1e-3)
+    assert found["power_tia_mw"] == pytest.approx(3.84, rel=1e-3)
+    assert found["power_rest_mw"] == pytest.approx(0.96, rel=1e-3)
+    assert found["settle_us"] == pytest.approx(1 + 0.3 * np.log(0.556 / 0.005), rel=0.02)
+
+
+def test_startup_fails_with_the_rejamp_latched(tmp_path):
+    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
+        write_startup(tmp_path / name, 0.05)
+    with pytest.raises(BenchDataError):
+        benches.startup(tmp_path)
+
+
+def test_main_without_a_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        benches.main(["ac"])
+
+
+def test_main_reports_a_missing_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="missing"):
+        benches.main(["function"])
