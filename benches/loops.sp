@@ -56,7 +56,7 @@ foreach level 0 1
     alterparam run=$step
     reset
     ac dec 40 10k 3g
-    wrdata loops.txt v(tia_outp) v(tia_outn) v(outp) v(outn) i(vtiap) i(vtian) v(rej_outp) v(rej_outn) v(rfbp) v(rfbn) i(vrejp) i(vrejn)
+    wrdata loops.txt v(tia_outp) v(tia_outn) v(outp) v(outn) i(vtiap) i(vtian) v(inp) v(inn) v(rej_outp) v(rej_outn) v(rfbp) v(rfbn) i(vrejp) i(vrejn) v(xdut.sump) v(xdut.sumn)
   end
 end
 .endc

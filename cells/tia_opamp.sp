@@ -62,6 +62,16 @@ XMCS vdd sense cmfb_tail vss sg13_lv_nmos w=40u l=2u ng=4 ; weak inversion, 0.1 
 XMCR1 stage1n vcm cmfb_tail vss sg13_lv_nmos w=20u l=2u ng=2
 XMCR2 stage1p vcm cmfb_tail vss sg13_lv_nmos w=20u l=2u ng=2
 
+* LATCH RELEASE
+* With both outputs near vdd the inputs follow through RTIA, the pair squeezes its tail into
+* triode and outruns the replica-biased loads, which holds that state. The tail then sits
+* above 0.45 V, so a detector on the tail adds load current until the outputs come down.
+* At the normal tail level of 0.1 to 0.3 V it conducts nanoamperes.
+XMLD release tail vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ; short channel, high threshold
+XMLR release release vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMLA stage1n release vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 ; 1:10, 100 uA and more when released
+XMLB stage1p release vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+
 * WIRE LOADS
 Cwire_stage1n stage1n vss 15f ; estimated wire load
 Cwire_stage1p stage1p vss 15f ; estimated wire load

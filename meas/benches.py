@@ -83,7 +83,7 @@ def function(folder):
 
 
 def loops(folder):
-    names = ("tia_ap", "tia_an", "tia_np", "tia_nn", "tia_ip", "tia_in", "rej_ap", "rej_an", "rej_np", "rej_nn", "rej_ip", "rej_in")
+    names = [f"{loop}_{quantity}{side}" for loop in ("tia", "rej") for quantity in "anig" for side in "pn"]
     sweep, vectors = read_ac(folder / "loops.txt", names, sweeps=16)
     margins = {}
     for level in (0, 1):
@@ -102,6 +102,10 @@ def loops(folder):
             suffix = "_low" if level else ""
             _show(f"{name}{suffix}_fc_mhz", where / 1e6)
             _show(f"{name}{suffix}_pm_deg", margin)
+            if sign < 0:
+                loaded = figures.loaded_gain(half("a", voltage_run), half("n", voltage_run), -half("i", voltage_run),
+                                             half("g", voltage_run), half("n", current_run))
+                _show(f"{loop}{suffix}_ugf_mhz", figures.unity_frequency(sweep, loaded) / 1e6)
     _show("pm_low_deg", min(margin for (name, level), margin in margins.items() if level))
 
 

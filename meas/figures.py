@@ -74,6 +74,20 @@ def loop_gain(amp_side_v, net_side_v, amp_current_i, injected_i=1.0):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def loaded_gain(amp_side_v, net_side_v, amp_current_v, input_v, current_run_net_v):
+    """An amplifier's gain into its real network, from the same two injections as loop_gain.
+
+    The first run gives the amplifier's input voltage (input_v) and the current that it sends
+    into the network (amp_current_v); the second gives the network side's voltage. With the
+    network's admittance and the amplifier's output impedance known, the open-circuit gain is
+    loaded by the network alone.
+    """
+    ratio = amp_side_v / net_side_v
+    admittance = amp_current_v / net_side_v
+    impedance = current_run_net_v * (1 - ratio)
+    return (ratio + impedance * admittance) / (1 + impedance * admittance) * net_side_v / input_v
+
+
 def phase_margins(frequency, gain):
     """Each unity crossing of the loop gain, as (frequency, phase margin in degrees)."""
     magnitude = db(gain)
@@ -86,6 +100,17 @@ def phase_margins(frequency, gain):
         where = 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
         crossings.append((float(where), float(180 + phase[index] + share * (phase[index + 1] - phase[index]))))
     return crossings
+
+
+def unity_frequency(frequency, gain):
+    """The lowest frequency at which a gain falls through unity."""
+    magnitude = db(gain)
+    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if magnitude[0] <= 0 or not falls.size:
+        raise BenchDataError("the gain does not fall through unity within the sweep")
+    index = falls[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    return float(10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])))
 
 
 def worst_margin(frequency, gain):

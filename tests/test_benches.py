@@ -75,6 +75,9 @@ def test_step_settling_on_either_edge(tmp_path, capsys, size):
     assert found["overshoot_pct"] == pytest.approx(0, abs=0.01)
 
 
+AMPLIFIER = 1000 / (1 + 1j * FREQUENCY / 1e6)
+
+
 def write_loops(path, margins_by_run):
     """Sixteen probe sweeps for loops with second poles placed to give the listed margins."""
     columns = []
@@ -85,16 +88,16 @@ def write_loops(path, margins_by_run):
             other = np.zeros_like(FREQUENCY)
             for run in ("voltage", "current"):
                 if run == "voltage":
-                    half = {"a": amplifier, "n": network, "i": np.zeros_like(FREQUENCY)}
+                    half = {"a": amplifier, "n": network, "i": np.zeros_like(FREQUENCY), "g": amplifier / AMPLIFIER}
                 else:
-                    half = {"a": np.zeros_like(FREQUENCY), "n": np.zeros_like(FREQUENCY), "i": -current}
+                    half = {"a": np.zeros_like(FREQUENCY), "n": np.zeros_like(FREQUENCY), "i": -current, "g": np.ones_like(FREQUENCY)}
                 # Differential runs put the n side in antiphase, common-mode runs in phase.
-                sides = [half[name] * factor for name in ("a", "n", "i") for factor in (1, sign)]
+                sides = [half[name] * factor for name in ("a", "n", "i", "g") for factor in (1, sign)]
                 columns.append(sides)
     rows = []
     for index, sides in enumerate(columns):
         loop_number = (index % 8) // 4
-        vectors = sides + [other] * 6 if loop_number == 0 else [other] * 6 + sides
+        vectors = sides + [other] * 8 if loop_number == 0 else [other] * 8 + sides
         block = []
         for vector in vectors:
             block += [FREQUENCY, np.real(vector), np.imag(vector)]
@@ -111,6 +114,8 @@ def test_loops_reads_each_margin_and_the_worst_low_range_one(tmp_path, capsys, l
     found = printed(capsys)
     for name, (pole, _) in zip(("tia", "tia_cm", "rej", "rej_cm"), normal):
         assert found[f"{name}_pm_deg"] == pytest.approx(figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, pole))[1], abs=0.01)
+    assert found["tia_ugf_mhz"] == pytest.approx(1000, rel=0.01)
+    assert found["rej_low_ugf_mhz"] == pytest.approx(1000, rel=0.01)
     worst = figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, 100e6))[1]
     assert found["pm_low_deg"] == pytest.approx(worst, abs=0.01)
     assert found["tia_low_pm_deg" if low_poles[0] < low_poles[1] else "tia_cm_low_pm_deg"] == pytest.approx(worst, abs=0.01)
@@ -165,3 +170,32 @@ def test_main_reports_a_missing_file(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="missing"):
         benches.main(["function"])
+
+
+def noise_totals(transistor, resistor, other):
+    whole = np.sqrt(transistor ** 2 + resistor ** 2 + other ** 2)
+    return "\n".join([
+        f"inoise_total = {whole:.10e}",
+        f"inoise_total_n.xdut.xcore.xtia.xm1.nsg13_lv_nmos = {transistor:.10e}",
+        "inoise_total_n.xdut.xcore.xtia.xm1.nsg13_lv_nmos_idid = 5.0000000000e-04",
+        "inoise_total_n.xdut.xcore.xtia.xm1.nsg13_lv_nmos_flicker = 4.0000000000e-08",
+        f"inoise_total_n.xdut.xcore.xrtiap.nr1 = {resistor:.10e}",
+        "inoise_total_n.xdut.xcore.xrtiap.nr1_body thermal noise = 1.0000000000e-05",
+        f"inoise_total_n.xdut.xcore.xrej.xm5.nsg13_lv_pmos = {other:.10e}", ""])
+
+
+@pytest.mark.parametrize("transistor, resistor", [(2e-7, 1e-7), (1e-7, 2e-7)])
+def test_noise_ranks_devices_by_their_own_totals(tmp_path, capsys, transistor, resistor):
+    (tmp_path / "noise_totals.txt").write_text(noise_totals(transistor, resistor, 0.5e-7))
+    benches.noise(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    expected = sorted([(transistor, "n.xdut.xcore.xtia.xm1.nsg13_lv_nmos"), (resistor, "n.xdut.xcore.xrtiap.nr1"),
+                       (0.5e-7, "n.xdut.xcore.xrej.xm5.nsg13_lv_pmos")], reverse=True)
+    assert [line.split()[3] for line in lines] == [name for _, name in expected]
+    assert [float(line.split()[4]) for line in lines] == pytest.approx([value * 1e9 for value, _ in expected], rel=1e-3)
+
+
+def test_noise_refuses_shares_that_miss_the_total(tmp_path):
+    (tmp_path / "noise_totals.txt").write_text(noise_totals(2e-7, 1e-7, 0.5e-7).replace("xrej.xm5.nsg13_lv_pmos = 5", "xrej.xm5.nsg13_lv_pmos = 9"))
+    with pytest.raises(BenchDataError):
+        benches.noise(tmp_path)

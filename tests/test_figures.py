@@ -103,6 +103,18 @@ def injections(loop, amplifier_impedance, network_admittance):
     return ratio * net_v, net_v, network_admittance * current_run_net_v - 1
 
 
+def test_loaded_gain_recovers_the_amplifier_into_its_network():
+    gain = 1000 / (1 + 1j * FREQUENCY / 1e6)
+    feedback = 0.1 / (1 + 1j * FREQUENCY / 50e6)
+    impedance, admittance = 50.0 + 2j * np.pi * FREQUENCY * 1e-9, 1 / 500 + 2j * np.pi * FREQUENCY * 40e-12
+    loop = gain * feedback / (1 + impedance * admittance)
+    amplifier, network, current = injections(loop, impedance, admittance)
+    voltage_run_current = admittance * network
+    current_run_net_v = impedance / (1 - amplifier / network)
+    found = figures.loaded_gain(amplifier, network, voltage_run_current, -feedback * network, current_run_net_v)
+    assert np.allclose(found, gain / (1 + impedance * admittance), rtol=1e-9)
+
+
 def test_loop_gain_recovers_a_loaded_loop():
     loop = two_pole_loop(1000, 1e6, 300e6)
     impedance, admittance = 50.0 + 2j * np.pi * FREQUENCY * 1e-9, 1 / 500 + 2j * np.pi * FREQUENCY * 40e-12
@@ -151,3 +163,14 @@ def test_settle_time_fails_while_still_moving():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(BenchDataError):
         figures.settle_time(time, np.cos(2 * np.pi * 5e6 * time), 0, 0.01, final=0)
+
+
+def test_unity_frequency_of_a_single_pole_amplifier():
+    assert figures.unity_frequency(FREQUENCY, 500 / (1 + 1j * FREQUENCY / 1e6)) == pytest.approx(500e6, rel=0.01)
+    with pytest.raises(BenchDataError):
+        figures.unity_frequency(FREQUENCY, 1e6 / (1 + 1j * FREQUENCY / 1e6))
+    with pytest.raises(BenchDataError):
+        figures.unity_frequency(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+    decades = np.log10(FREQUENCY)
+    rising_again = 10 ** (np.interp(decades, [5, 8, 8.5, 9], [40, -10, 10, 10]) / 20) + 0j
+    assert figures.unity_frequency(FREQUENCY, rising_again) == pytest.approx(10 ** 7.4, rel=0.01)
