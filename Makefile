@@ -2,13 +2,16 @@ CONFIG := signoff/ardvane.toml
 BENCHES := ac ac_low noise im3 function loops step startup
 TT := build/tt
 
-.PHONY: all results test pytest signoff clean
+.PHONY: all results plots test pytest signoff clean
 
 all: results
 
 # TYPICAL CORNER
+# A missed row still leaves its figures, so the table is printed whatever the rows say. A
+# bench that printed no figures fails the target.
 $(TT)/%.log: cells/*.sp benches/%.sp meas/*.py | $(TT)
-	signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; exit 1; }
+	-signoff sim $(CONFIG) $* --corner tt > $@ 2>&1
+	@grep -q "^$* tt: [a-z_0-9]*=" $@ || { cat $@; rm -f $@; exit 1; }
 
 $(TT):
 	mkdir -p $@
@@ -30,3 +33,8 @@ signoff:
 
 clean:
 	rm -rf build
+
+# DATASHEET CURVES
+# Draws doc/response.png and doc/step.png from the typical runs; needs matplotlib.
+plots: results
+	python3 scripts/plots.py

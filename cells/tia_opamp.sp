@@ -47,8 +47,8 @@ XMS1 stage1n sel bank_p vss sg13_lv_nmos w=40u l=0.13u ng=4 ; its on resistance 
 XMS2 stage1p sel bank_n vss sg13_lv_nmos w=40u l=0.13u ng=4
 XMH1 stage1n sel_b bank_p vss sg13_lv_nmos w=0.15u l=10u ng=1 ; holds the off plate, well above 100 kOhm
 XMH2 stage1p sel_b bank_n vss sg13_lv_nmos w=0.15u l=10u ng=1
-XCS1 bank_p outp cap_cmim w=30.5u l=30.5u ; 1.4 pF for the fourfold output load
-XCS2 bank_n outn cap_cmim w=30.5u l=30.5u
+XCS1 bank_p outp cap_cmim w=48.3u l=48.3u ; 3.5 pF, 48 degrees in the low range at ss cold
+XCS2 bank_n outn cap_cmim w=48.3u l=48.3u
 
 * COMMON-MODE FEEDBACK
 * The reference side sinks current straight from the first stage, which also pulls the outputs up from a dead start.

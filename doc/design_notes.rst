@@ -55,6 +55,36 @@ TIA op-amp
   resistors now take their own pins (sensep, sensen), which the top joins to the outputs
   beyond the probe point.
 
+- **Latch with both outputs near vdd under mismatch.** With a high input common mode the
+  pair, its cascodes and the replica go into triode, and the tail's output conductance adds
+  11 to 24 % to the pair current. The replica is squeezed harder, so the loads fall 15 to
+  40 % short, and a load excess of 6 uA (about 1.5 sigma of mirror mismatch) let 2 of 20
+  mismatch samples latch. A load margin of 30 uA, a push-pull CMFB, a PMOS tail clamp and
+  a tail at L 2 um each left a high state at tt or 85 C.
+- **Full-authority CMFB was unstable.** Letting the CMFB set the whole load current through a
+  mirror removed every high state and, with a 1.08 mA pair and loads at gm/Id 5.5, cut the
+  op-amp's share of the input noise from 320 to 128 nA. Its common-mode loop then crossed
+  near 50 MHz with 11 degrees of margin, because the CMFB's transconductance times the
+  mirror ratio matched the pair's. Degenerating the CMFB pair by 50 kOhm gave 54 degrees
+  but left 100 to 490 mV of static common-mode error at the corners.
+- **Sense pole near 14 MHz.** The CMFB sense gate (0.6 pF) against 96 fF of feed-forward
+  capacitance does not cancel the pole of the 29 kOhm sense resistors; 1 pF does.
+- **Low-range margin of 43 to 45 degrees in the filter.** The 1.4 pF low-range Miller bank
+  was sized in the cell's own bench against a 1.4 nF stand-in; the filter's real input node
+  moves the low-range crossover up. A 3.5 pF bank gives 48.5 degrees at ss_cold_highrc and
+  51 at ff_cold_lowrc, with the low-range band edge still 2.26 to 3.08 MHz.
+- **An integrating CMFB limit-cycled.** A slow integrator on the load gates, as in the rejamp,
+  with a small direct path, left no usable operating point: leaving the low state (outputs
+  at 0 V, pair off) needs about 0.3 V more on the load gate than holding VCM, and while the
+  integrator slewed across that gap the outputs jumped to the other rail, with a period of
+  about 3 us. A low-passed proportional mirror instead either cost the low range 23 degrees
+  of common-mode margin (0.1 MHz) or stuck at 0 V after start-up (25 kHz).
+- **Latch release on the tail.** A short-channel NMOS on the tail node adds load current when
+  the tail rises above 0.45 V and conducts nanoamperes at the normal 0.07 to 0.23 V. It
+  cleared the latch in all 20 mismatch samples at tt and kept the output common mode within
+  10 mV at the corners, but at ss_cold_lowrc the start-up still ends with both outputs near
+  0.77 V, where the tail is too low for the detector.
+
 Rejection amplifier
 -------------------
 
@@ -77,6 +107,26 @@ Rejection amplifier
 - **Output quiescent current of 2.2 mA instead of 1.2 mA.** Channel-length modulation at
   L 0.13 um with the output above the reference's drain voltage. The mirror ratio was cut
   to 40.
+- **Common-mode error in the low range.** The first cut balanced CMFB currents from ibias2
+  against fold currents from ibias1, which halves in the low range, and with about 0.5 mS of
+  CMFB gain it left +117 mV at ff, 85 C, 1.08 V. The second cut trims the top current with a
+  slow integrator on a 20 pF capacitor and keeps a small fast path for the loop's crossover.
+- **Noise of the folds.** The top PMOS devices carried more than twice the pair current and
+  the 250 Ohm degeneration added 56 nA. The second cut runs the pair at 400 uA a side with no
+  degeneration and the top devices at the pair current plus about 130 uA, which cut the
+  rejamp's share of the input noise from 225 to 80 nA.
+- **Replica diode in triode.** A PMOS diode at 5 uA/um pushed the replica into triode and the
+  top current came out 25 % low. It runs at 2 uA/um with a top device 15 % larger.
+- **Latch on a slow supply ramp.** On a 100 us ramp the tail rose above the replica's mirror
+  node, the replica turned off and the pair drew 420 uA from the folds. The slow-path devices
+  are sized for 0.5 mA at full drive, with the 20 pF integrator capacitor holding its zero.
+- **Rail excursion at start-up.** The integrator capacitor starts at vdd, so during the supply
+  ramp the rejamp output sits at a rail until the integrator winds down, then drops with a
+  shoot-through spike of about 30 mA and recovers by 3 us. With the bank plates held from
+  vcm this stretched the filter's start-up at tt to 7.3 us; with the plates held to their own
+  units it is 3.45 us. Splitting the integrator capacitor between the rails kept the output
+  regulated through the ramp but slowed start-up at ss_hot_highrc to 4.2 us, so it was not
+  kept.
 
 Filter
 ------

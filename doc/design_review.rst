@@ -65,7 +65,8 @@ and 13). Each serious case is covered by a bench row or a test in this repositor
        conductance of the rejection branch.
      - serious
      - tia_opamp designed against the real input node, Rin in series with Cin, Rz small.
-     - Row ``tia_pm`` from the loops bench with the rejection path in place.
+     - Row ``tia_pm`` from the loops bench with the rejection path in place. Rin was swept
+       once at tt (50, 100 and 200 Ohm gave 53.5, 54.2 and 55.7 degrees), and 100 Ohm kept.
    * - 9
      - Cx at the output side of the twin-T gives its resistor a noise gain near 17.
      - minor
@@ -87,12 +88,13 @@ and 13). Each serious case is covered by a bench row or a test in this repositor
        -20 C and high passives.
      - serious
      - VCM taken from vdd by a divider of like rppd resistors, 0.463 vdd.
-     - The bias cell's bench at every corner; the low-range ac bench run once at ss, -20 C,
-       1.08 V with high passives (see the results in the README).
+     - The corner ``ss_cold_highrc`` (ss, -20 C, 1.08 V, high passives) in
+       ``signoff/ardvane.toml``, where every bench runs, ac_low included.
    * - 13
      - The start-up row could pass with the rejamp latched off, since only the TIA outputs
        were judged.
      - serious
      - Start-up counts as settled only when the TIA outputs and the rejamp inputs and outputs
-       sit near VCM, for a 1 us ramp, a 100 us ramp and a reference that arrives 3 us late.
+       sit within 50 mV of VCM, for a 1 us ramp, a 100 us ramp and a reference that arrives
+       3 us late; anything else fails the run.
      - Row ``startup`` (startup bench); ``tests/test_benches.py`` fails a latched rejamp.
