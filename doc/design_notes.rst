@@ -69,10 +69,11 @@ TIA op-amp
   but left 100 to 490 mV of static common-mode error at the corners.
 - **Sense pole near 14 MHz.** The CMFB sense gate (0.6 pF) against 96 fF of feed-forward
   capacitance does not cancel the pole of the 29 kOhm sense resistors; 1 pF does.
-- **Low-range margin of 43 to 45 degrees in the filter.** The 1.4 pF low-range Miller bank
-  was sized in the cell's own bench against a 1.4 nF stand-in; the filter's real input node
-  moves the low-range crossover up. A 3.5 pF bank gives 48.5 degrees at ss_cold_highrc and
-  51 at ff_cold_lowrc, with the low-range band edge still 2.26 to 3.08 MHz.
+- **Low-range margin of 43 to 45 degrees in the filter.** The first cut's 1.4 pF low-range
+  Miller bank was sized in the cell's own bench against a 1.4 nF stand-in, and the filter's
+  real input node moves the low-range crossover up. In the present cell the bank is 4.6 pF
+  and its switch is 10 um wide, so the switch's on-resistance acts as the bank's Rc; that
+  raised the low-range margin at tt from 45.6 to 54.7 degrees.
 - **An integrating CMFB limit-cycled.** A slow integrator on the load gates, as in the rejamp,
   with a small direct path, left no usable operating point: leaving the low state (outputs
   at 0 V, pair off) needs about 0.3 V more on the load gate than holding VCM, and while the
@@ -83,7 +84,24 @@ TIA op-amp
   the tail rises above 0.45 V and conducts nanoamperes at the normal 0.07 to 0.23 V. It
   cleared the latch in all 20 mismatch samples at tt and kept the output common mode within
   10 mV at the corners, but at ss_cold_lowrc the start-up still ends with both outputs near
-  0.77 V, where the tail is too low for the detector.
+  0.77 V, where the tail is too low for the detector. The fourth cut has no release.
+
+- **The fourth cut.** The CMFB keeps full authority over the load current (a 1:9.67 mirror
+  from XMCD), with 10 kOhm between the CMFB pair's split tails. The loads moved from L 1 um
+  to L 0.5 um, a quarter of the gate area on the mirror node, so the mirror pole leaves the
+  common-mode crossover: 54 degrees at tt and 45 at ss_cold_lowrc.
+- **Uneven CMFB current densities.** Lowering the mirror ratio with the sense and reference
+  devices at different densities left 114 to 133 mV of common-mode offset. Scaling the sense
+  device against the reference devices removed it.
+- **Low common-mode state at ss cold.** More degeneration (20 kOhm) or a smaller mirror ratio
+  limited how far the CMFB could cut the load current, and the outputs settled 155 to 245 mV
+  low at ss_cold_lowrc with the tail squeezed. The fourth cut keeps 10 kOhm and the full
+  reach and takes its margin from the shorter loads instead.
+- **Common-mode margin at ss_hot_lowrc.** With 10 kOhm of CMFB degeneration the loop kept
+  42 degrees there; 16 kOhm gives 46.8 and still leaves no low state at ss cold, with the
+  output common mode within 31 mV of VCM at every corner.
+- **Mirror length mismatch.** Loads at L 0.5 um with XMCD left at L 1 um collapsed the tail.
+  XMCD and the cascode bias device now take the loads' length.
 
 Rejection amplifier
 -------------------
@@ -124,9 +142,13 @@ Rejection amplifier
   ramp the rejamp output sits at a rail until the integrator winds down, then drops with a
   shoot-through spike of about 30 mA and recovers by 3 us. With the bank plates held from
   vcm this stretched the filter's start-up at tt to 7.3 us; with the plates held to their own
-  units it is 3.45 us. Splitting the integrator capacitor between the rails kept the output
-  regulated through the ramp but slowed start-up at ss_hot_highrc to 4.2 us, so it was not
-  kept.
+  units it is 3.45 us. Splitting the integrator capacitor between the rails (12.8 pF to vdd,
+  7.2 pF to vss) keeps cm_slow near its working point through the ramp. With the first TIA
+  cut this slowed start-up at ss_hot_highrc to 4.2 us; with the fourth TIA cut it speeds
+  start-up everywhere (ss_cold_highrc from 5.3 to 4.6 us), so it is kept.
+- **Rail-to-rail relaxation at start-up, slow and cold.** At ss_cold_highrc the rejamp output
+  still swings between the rails two or three times between 2 and 4.5 us while the
+  integrator winds in, and the TIA follows it.
 
 Filter
 ------
