@@ -21,8 +21,8 @@ Xtia vg_tiap vg_tian tia_outp tia_outn outp outn vcm itia1 itia2 sel sel_b vdd_t
 
 XRtiap outn vg_tiap vss rppd w=2u l=3.645u b=0      $ 506 Ohm with contacts, gain centred
 XRtian outp vg_tian vss rppd w=2u l=3.645u b=0
-XCtiap outn ctp cap_cmim w=174.2u l=174.2u              $ 45.5 pF, sets the -3 dB point near 10 MHz
-XCtian outp ctn cap_cmim w=174.2u l=174.2u
+XCtiap outn ctp cap_cmim w=171.1u l=171.1u              $ 43.9 pF, centres the -3 dB point in its window
+XCtian outp ctn cap_cmim w=171.1u l=171.1u
 XRzp ctp vg_tiap vss rsil w=2u l=2u b=0             $ 10 Ohm, damps the output zero
 XRzn ctn vg_tian vss rsil w=2u l=2u b=0
 
@@ -74,10 +74,10 @@ XRfbn cfbn vg_rejn vss rsil w=4u l=0.5u b=0
 * switch sits at 0 V, to the unit's own far plate. Nothing is held from vcm, so no hold
 * loads the divider or charges a bank at start-up, and an off switch at a 0 V node never
 * sees a negative terminal.
-XCtiabp outn ctia_plate_p cap_cmim w=321.5u l=321.5u    $ 155 pF, set from the low-range sweep
+XCtiabp outn ctia_plate_p cap_cmim w=313.0u l=313.0u    $ 147 pF, set from the low-range sweep
 XMctiasp vg_tiap sel ctia_plate_p vss sg13_lv_nmos w=900u l=0.13u ng=90   $ 18 Ohm at ss cold
 XMctiahp ctia_plate_p sel_b vg_tiap vss sg13_lv_nmos w=0.15u l=5u             $ 140 kOhm or more
-XCtiabn outp ctia_plate_n cap_cmim w=321.5u l=321.5u
+XCtiabn outp ctia_plate_n cap_cmim w=313.0u l=313.0u
 XMctiasn vg_tian sel ctia_plate_n vss sg13_lv_nmos w=900u l=0.13u ng=90
 XMctiahn ctia_plate_n sel_b vg_tian vss sg13_lv_nmos w=0.15u l=5u
 
