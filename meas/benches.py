@@ -8,7 +8,6 @@ from . import figures
 from .data import BenchDataError, read_ac, read_tran
 
 BRANCHES = ("tia", "chf", "rej")
-LOOPS = ("tia", "tia_cm", "rej", "rej_cm")
 
 
 def _show(name, value):
