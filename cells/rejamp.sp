@@ -12,7 +12,7 @@ XMncascoderef ncascode_bias ncascode_bias vss vss sg13_lv_nmos w=0.5u l=0.3u ng=
 * INPUT PAIR
 * The pair is not degenerated. Its 10 MHz product sits far below the limit, and a
 * degeneration resistor was the largest noise source of the pair.
-XMtailp tail ibias1 vss vss sg13_lv_nmos w=168u l=1u ng=21 $ 420 uA, pair and replica
+XMtailp tail ibias1 vss vss sg13_lv_nmos w=168u l=1u ng=21 $ 420 uA at tt, 355 uA at ss cold where it leaves saturation
 XMtailn tail ibias1 vss vss sg13_lv_nmos w=168u l=1u ng=21 $ 420 uA
 XMinp fold_p inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 $ 2 uA/um, 7 mS for low noise
 XMinn fold_n inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 $ 2 uA/um
@@ -24,7 +24,7 @@ XMreplican pair_mirror inn tail vss sg13_lv_nmos w=10u l=0.5u ng=1 $ 1/20 of the
 XMpairmirror pair_mirror pair_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ 2 uA/um, keeps the replica out of triode at ss cold
 
 * FOLDED CASCODE
-XMtopp fold_p pair_mirror vdd vdd sg13_lv_pmos w=230u l=1u ng=23 $ returns the pair current, 15 % extra for the replica's lower drain voltage
+XMtopp fold_p pair_mirror vdd vdd sg13_lv_pmos w=230u l=1u ng=23 $ 0.98 of the pair current at tt, 0.89 at ss cold
 XMtopn fold_n pair_mirror vdd vdd sg13_lv_pmos w=230u l=1u ng=23 $ returns the pair current
 
 XMbranchp fold_p branch_bias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 $ 40 uA, matches the ibias1 sink
