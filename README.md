@@ -97,6 +97,13 @@ At the typical corner, from the same run (the figures of `make` are the same ben
 | power | 9.71 mW: tia_opamp 5.05, rejamp 4.51, bias and range driver 0.14 |
 | output common mode | 0.568 V against VCM 0.556 V; rejamp inputs 0.562 V, outputs 0.546 V |
 
+![Transimpedance and input impedance at tt](doc/response.png)
+
+![0.4 mA step at tt](doc/step.png)
+
+The two curves are drawn by `scripts/plots.py` (`make plots`) from the typical runs that
+`make` leaves in `build/signoff`; they are generated files.
+
 Branch admittances per side at tt (conductance + j susceptance, mS), from the ac bench:
 
 | branch | 40 MHz | 50 MHz | 90 MHz | 200 MHz |
