@@ -41,8 +41,8 @@ XCinp cinp sump cap_cmim w=73u l=73u                $ 8 pF, N = Cin/Cx near 6
 XCinn cinn sumn cap_cmim w=73u l=73u
 XCxp sump xp cap_cmim w=29.4u l=29.4u               $ 1.3 pF
 XCxn sumn xn cap_cmim w=29.4u l=29.4u
-XRdcp rfbn sump vss rppd w=0.5u l=770u b=0          $ 0.4 MOhm, DC path well below the band
-XRdcn rfbp sumn vss rppd w=0.5u l=770u b=0
+XRdcp rfbn sump vss rppd w=0.5u l=385u b=0          $ 0.2 MOhm, 600 kHz with Cx, quick to lift the summing node at start-up
+XRdcn rfbp sumn vss rppd w=0.5u l=385u b=0
 
 Xrej sump sumn rej_outp rej_outn rfbp rfbn vcm irej1 irej2 vdd_rej vss rejamp
 

@@ -89,14 +89,14 @@ XMcmloadref cm_ref cm_ref vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ 2.5 uA/um
 * SLOW COMMON-MODE INTEGRATOR
 * Integrates the sense-reference difference on Cslow and trims the top current, so the
 * mirror ratios of the folds no longer set the output level. Its zero near 1 MHz stays
-* well below the common-mode crossover. Cslow is split between the rails so that the
+* well below the common-mode crossover. Cslow is split evenly between the rails so that the
 * supply ramp leaves cm_slow near its working point instead of at vdd.
 XMslowsource cm_slow cm_ref vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ 1/12 of the reference, 5 % up for its lower drain voltage
 XMsensecopy sense_copy cm_sense vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1/12 of the sense current
 XMsensediode sense_copy sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
 XMslowsink cm_slow sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
-XCslow cm_slow vdd cap_cmim w=92.4u l=92.4u $ 12.8 pF
-XCslowlow cm_slow vss cap_cmim w=69.3u l=69.3u $ 7.2 pF, starts cm_slow near its working point
+XCslow cm_slow vdd cap_cmim w=81.6u l=81.6u $ 10 pF
+XCslowlow cm_slow vss cap_cmim w=81.6u l=81.6u $ 10 pF, starts cm_slow near its working point
 
 * WIRE LOAD ESTIMATES
 Cwirefoldp fold_p vss 20f

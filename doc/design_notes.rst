@@ -142,21 +142,25 @@ Rejection amplifier
   ramp the rejamp output sits at a rail until the integrator winds down, then drops with a
   shoot-through spike of about 30 mA and recovers by 3 us. With the bank plates held from
   vcm this stretched the filter's start-up at tt to 7.3 us; with the plates held to their own
-  units it is 3.45 us. Splitting the integrator capacitor between the rails (12.8 pF to vdd,
-  7.2 pF to vss) keeps cm_slow near its working point through the ramp. With the first TIA
+  units it is 3.45 us. Splitting the integrator capacitor between the rails (first 12.8 pF
+  to vdd and 7.2 pF to vss, now 10 pF each) keeps cm_slow near its working point through the
+  ramp. With the first TIA
   cut this slowed start-up at ss_hot_highrc to 4.2 us; with the fourth TIA cut it speeds
   start-up everywhere (ss_cold_highrc from 5.3 to 4.6 us), so it is kept.
-- **Rail-to-rail relaxation at start-up, slow and cold (open).** At ss_cold_highrc the rejamp
+- **Rail-to-rail relaxation at start-up, slow and cold.** At ss_cold_highrc the rejamp
   output swings between the rails two or three times between 2 and 4.5 us, and the TIA
-  follows it, so start-up takes 5.36 us against 5 us. After the supply ramp the summing
+  follows it, so start-up took 5.36 us against 5 us. After the supply ramp the summing
   nodes sit at 0.2 to 0.3 V, pulled down through Cx, the twin-T and Cfb, and Rdc lifts them
   only over microseconds. Below about 0.35 V the tail, which has only 0.14 V at ss cold,
   shuts off with the pair and the replica, while the top devices run on for 50 to 150 ns,
   and at ss cold the top current is only 0.89 of the pair current, so the folds are left
   with surplus current that the fast CMFB path cannot remove. Changing the top ratio, the
-  replica size and the integrator split moved start-up between 5.0 and 6.5 us. The next
-  step is a start-up aid that lifts the input common mode while the tail is collapsed, or a
-  top current that follows the pair with no lag and a ratio above one.
+  replica size and the integrator split moved start-up between 5.0 and 6.5 us. Rdc at
+  0.2 MOhm (its corner with Cx moves from 0.3 to 0.6 MHz) lifts the summing nodes twice as
+  fast, and with the integrator capacitor split evenly start-up at ss_cold_highrc takes
+  4.9 us. The margin is thin; a start-up aid that lifts the input common mode while the
+  tail is collapsed, or a top current that follows the pair with no lag and a ratio above
+  one, is the next step.
 
 Filter
 ------
