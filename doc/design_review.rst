@@ -52,7 +52,7 @@ and 13). Each serious case is covered by a bench row or a test in this repositor
    * - 6
      - The rejamp summing node had no DC path, so an offset drives its output to a rail.
      - serious
-     - Rdc (0.4 MOhm rppd) from each output to its summing node.
+     - Rdc from each output to its summing node (rppd, 0.2 MOhm, which also speeds start-up).
      - The startup bench fails unless the rejamp inputs and outputs end within 50 mV of VCM.
    * - 7
      - Off bank units held through switches stay in circuit, raising the noise gain and

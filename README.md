@@ -32,7 +32,7 @@ One side is drawn; the other mirrors it.
         |               |   | DDA CMFB        |   |
         |               +-||--[ twin-T ]------+---+
         |               | Cx 1.3 pF  250 Ohm, 4.5 pF
-        |               +------/\/\ Rdc 0.4 MOhm ---+
+        |               +------/\/\ Rdc 0.2 MOhm ---+
         |                                           |
         +-----------/\/\--------||------------------+
                     Rfb 3 Ohm   Cfb 50 pF (+150 pF)
