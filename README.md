@@ -47,55 +47,57 @@ quiet end. Cin, Cx and the twin-T capacitors have banks too.
 ## Results
 
 The rows of the specification, over the six corners of `signoff/ardvane.toml` (the five
-locked ones and ss_cold_highrc), from `make test` (its `signoff run`), on the schematic:
+locked ones and ss_cold_highrc), from `make test` (its `signoff run`) on a clean clone, on the
+schematic:
 
 | row | limit | worst | unit | where | status |
 | --- | --- | --- | --- | --- | --- |
 | transimpedance at 1 MHz | 59 to 61 | 59.15 (60.84 highest) | dBOhm | ff_cold_lowrc | met |
-| bandwidth, 10 MHz range | 8 to 13 | 8.14 (12.69 highest) | MHz | ss_hot_highrc | met |
-| bandwidth, 20 mismatch samples | 8 to 13 | 9.79 to 10.22 | MHz | tt | met |
-| bandwidth, low range | 2 to 3.3 | 2.20 (2.98 highest) | MHz | ss_cold_highrc | met |
-| rejection at 50 MHz | at least 20 | 22.5 | dB | ss_hot_lowrc | met |
-| rejection at 50 MHz, 20 mismatch samples | at least 20 | 23.9 | dB | tt | met |
-| rejection at 12.5 MHz, low range | at least 20 | 23.8 | dB | ff_cold_lowrc | met |
+| bandwidth, 10 MHz range | 8 to 13 | 12.80 (8.21 lowest) | MHz | ss_cold_lowrc | met |
+| bandwidth, 20 mismatch samples | 8 to 13 | 9.87 to 10.31 | MHz | tt | met |
+| bandwidth, low range | 2 to 3.3 | 2.20 (3.00 highest) | MHz | ss_cold_highrc | met |
+| rejection at 50 MHz | at least 20 | 22.6 | dB | ss_hot_lowrc | met |
+| rejection at 50 MHz, 20 mismatch samples | at least 20 | 24.0 | dB | tt | met |
+| rejection at 12.5 MHz, low range | at least 20 | 23.4 | dB | ff_cold_lowrc | met |
 | input impedance, 40 to 200 MHz | at most 20 | 10.3 | Ohm | ss_hot_lowrc | met |
-| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 | 0.27 | uA | ss_cold_lowrc | met |
+| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 | 0.28 | uA | ss_cold_lowrc | met |
 | input noise, 10 kHz to 10 MHz, 27 C | at most 250 | 167 | nA | tt | met |
 | input noise, 10 kHz to 10 MHz, 85 C | at most 300 | 197 | nA | tt at 85 C | met |
-| power | at most 12 | 9.71 | mW | tt | met |
+| power | at most 12 | 9.70 | mW | tt | met |
 | 1 MHz tone gain beside a 1 mA 50 MHz blocker | 59 to 61 | 60.03 | dBOhm | tt | met |
 | the same, every corner | 59 to 61 | 59.15 | dBOhm | ff_cold_lowrc | met |
-| TIA differential margin | at least 45 | 57.8 | deg | ss_hot_lowrc | met |
+| TIA differential margin | at least 45 | 57.2 | deg | ss_hot_lowrc | met |
 | TIA common-mode margin | at least 45 | 47.1 | deg | ss_hot_lowrc | met |
-| rejamp differential margin | at least 45 | 56.0 | deg | ss_hot_lowrc | met |
-| rejamp common-mode margin | at least 45 | 55.0 | deg | ss_hot_lowrc | met |
-| worst low-range margin | at least 45 | 47.3 | deg | ss_cold_highrc | met |
+| rejamp differential margin | at least 45 | 55.4 | deg | ss_hot_lowrc | met |
+| rejamp common-mode margin | at least 45 | 51.6 | deg | ss_cold_lowrc | met |
+| worst low-range margin | at least 45 | 46.6 | deg | ss_cold_highrc | met |
 | step settling to 1 % | at most 250 | 86 | ns | ss_cold_highrc | met |
-| start-up | at most 5 | 5.36 | us | ss_cold_highrc | missed, listed in `signoff/pending` |
-| model against transistors at 50 MHz | at most 1.5 | none | dB | | no model yet, listed |
+| start-up | at most 5 | 4.93 | us | ss_cold_highrc | met |
+| model against transistors at 50 MHz | at most 1.5 | none | dB | | no model yet, listed in `signoff/pending` |
 
 The stretch rows (28 dB of rejection and 1 dB of compression, both on the model) wait for the
-model.
+model. The thinnest margins are the 10 MHz band edge at ss_cold_lowrc (12.80 MHz against
+13) and start-up at ss_cold_highrc (4.93 us against 5).
 
-At the typical corner, from the same run (the figures of `make` are the same benches at tt):
+At the typical corner, from the same run (`make` runs the same benches at tt):
 
 | figure | value |
 | --- | --- |
-| transimpedance at 1 MHz | 60.03 dBOhm (59.07 in the low range, where 1 MHz sits near the band edge) |
-| bandwidth | 10.06 MHz, low range 2.45 MHz |
-| rejection | 24.3 dB at 50 MHz, 35.3 dB at 12.5 MHz in the low range |
+| transimpedance at 1 MHz | 60.03 dBOhm (59.08 in the low range, where 1 MHz sits near the band edge) |
+| bandwidth | 10.14 MHz, low range 2.46 MHz |
+| rejection | 24.3 dB at 50 MHz, 35.9 dB at 12.5 MHz in the low range |
 | blocker rejection in the function bench | 24.3 dB |
-| largest input impedance, 40 to 200 MHz | 8.2 Ohm at 60 MHz |
-| 10 MHz product | 0.097 uA, with 7.5 mV and 6.4 mV of differential swing at the inputs at 50 and 90 MHz |
+| largest input impedance, 40 to 200 MHz | 8.2 Ohm at 62 MHz |
+| 10 MHz product | 0.10 uA, with 7.5 mV and 6.4 mV of differential swing at the inputs at 50 and 90 MHz |
 | input noise | 167 nA at 27 C, 197 nA at 85 C |
-| largest noise contributors | TIA loads 68 nA each, TIA pair 67 nA each, rejamp pair 36 nA each |
-| margins, 10 MHz range | TIA 60.1 deg at 17.5 MHz, TIA CM 61.1 deg at 24 MHz, rejamp 59.6 deg at 37 MHz, rejamp CM 64.7 deg at 9.8 MHz |
-| margins, low range | TIA 54.8 deg, TIA CM 78.3 deg, rejamp 107 deg, rejamp CM 53.1 deg |
+| largest noise contributors | TIA loads 68 nA each, TIA pair 66 nA each, rejamp pair 35 nA each |
+| margins, 10 MHz range | TIA 59.6 deg at 17.6 MHz, TIA CM 61.1 deg at 24 MHz, rejamp 59.0 deg at 37 MHz, rejamp CM 64.9 deg at 9.7 MHz |
+| margins, low range | TIA 54.1 deg, TIA CM 78.3 deg, rejamp 107 deg, rejamp CM 53.2 deg |
 | unity-gain frequency into the real network | tia_opamp 243 MHz (89 MHz low range), rejamp 209 MHz (91 MHz low range) |
-| step settling to 1 % | 61 ns (396 ns in the low range), 0.1 % overshoot |
-| start-up | 2.96 us (1 us ramp), settled at the end of a 100 us ramp, 1.58 us after a late iref |
-| power | 9.71 mW: tia_opamp 5.05, rejamp 4.51, bias and range driver 0.14 |
-| output common mode | 0.568 V against VCM 0.556 V; rejamp inputs 0.562 V, outputs 0.546 V |
+| step settling to 1 % | 61 ns (396 ns in the low range), 0.06 % overshoot |
+| start-up | 2.91 us (1 us ramp), settled at the end of a 100 us ramp, 1.67 us after a late iref |
+| power | 9.70 mW: tia_opamp 5.05, rejamp 4.51, bias and range driver 0.14 |
+| output common mode | 0.568 V against VCM 0.556 V; rejamp inputs 0.556 V, outputs 0.546 V |
 
 ![Transimpedance and input impedance at tt](doc/response.png)
 
@@ -110,7 +112,21 @@ Branch admittances per side at tt (conductance + j susceptance, mS), from the ac
 | --- | --- | --- | --- | --- |
 | TIA | 104 - j53 | 97 - j54 | 74 - j55 | 43 - j43 |
 | Chf | 0.7 + j164 | 1.0 + j204 | 3.4 + j368 | 17 + j817 |
-| rejection path | 216 + j38 | 145 - j44 | 66 - j42 | 39 - j26 |
+| rejection path | 220 + j42 | 148 - j45 | 67 - j42 | 39 - j26 |
+
+The whole check ran in 4 min 11 s on 8 cores. Time spent in each bench group, summed over
+its runs:
+
+| bench | runs | minutes |
+| --- | --- | --- |
+| ac (with 20 mismatch samples) | 26 | 2.4 |
+| ac_low | 6 | 0.5 |
+| noise | 2 | 0.2 |
+| im3 | 6 | 5.8 |
+| function | 6 | 4.7 |
+| loops | 6 | 6.2 |
+| step | 6 | 1.7 |
+| startup | 6 | 4.3 |
 
 Every figure above comes from the schematic (hand-written SPICE with the kit's devices,
 junction areas from the kit and estimated wire loads). No layout has been drawn yet, and no
