@@ -88,6 +88,12 @@ def loaded_gain(amp_side_v, net_side_v, amp_current_v, input_v, current_run_net_
     return (ratio + impedance * admittance) / (1 + impedance * admittance) * net_side_v / input_v
 
 
+def _unity_crossing(frequency, magnitude, index):
+    """Share of the step from point index to the next at which a dB magnitude crosses 0, and its frequency."""
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    return share, float(10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])))
+
+
 def phase_margins(frequency, gain):
     """Each unity crossing of the loop gain, as (frequency, phase margin in degrees)."""
     magnitude = db(gain)
@@ -96,9 +102,8 @@ def phase_margins(frequency, gain):
     crossings = []
     above = magnitude > 0
     for index in np.nonzero(above[:-1] != above[1:])[0]:
-        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-        where = 10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index]))
-        crossings.append((float(where), float(180 + phase[index] + share * (phase[index + 1] - phase[index]))))
+        share, where = _unity_crossing(frequency, magnitude, index)
+        crossings.append((where, float(180 + phase[index] + share * (phase[index + 1] - phase[index]))))
     return crossings
 
 
@@ -108,9 +113,7 @@ def unity_frequency(frequency, gain):
     falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
     if magnitude[0] <= 0 or not falls.size:
         raise BenchDataError("the gain does not fall through unity within the sweep")
-    index = falls[0]
-    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-    return float(10 ** (np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])))
+    return _unity_crossing(frequency, magnitude, falls[0])[1]
 
 
 def worst_margin(frequency, gain):
