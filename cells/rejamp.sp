@@ -56,17 +56,21 @@ XMquiet quiet quiet vss vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 1/40 of the output 
 * which sets the quiescent current. The split corner sits near 0.5 MHz, below the band.
 XMoutpp outp drive_p vdd vdd sg13_lv_pmos w=480u l=0.13u ng=24 $ 1.3 mA at gm/Id 16
 XMoutnp outp lower_p vss vss sg13_lv_nmos w=240u l=0.13u ng=24 $ 1.3 mA at gm/Id 16
-XCsplitp drive_p lower_p cap_cmim w=36u l=36u $ 1.9 pF, 4 times the NMOS gate
+XCsplitp1 drive_p lower_p cap_cmim w=25.44u l=25.44u $ 1.9 pF in two units, 4 times the NMOS gate
+XCsplitp2 drive_p lower_p cap_cmim w=25.44u l=25.44u
 XRholdp lower_p quiet vss rppd w=0.5u l=190u b=0 $ 100 kOhm
 XMoutpn outn drive_n vdd vdd sg13_lv_pmos w=480u l=0.13u ng=24 $ 1.3 mA at gm/Id 16
 XMoutnn outn lower_n vss vss sg13_lv_nmos w=240u l=0.13u ng=24 $ 1.3 mA at gm/Id 16
-XCsplitn drive_n lower_n cap_cmim w=36u l=36u $ 1.9 pF
+XCsplitn1 drive_n lower_n cap_cmim w=25.44u l=25.44u $ 1.9 pF
+XCsplitn2 drive_n lower_n cap_cmim w=25.44u l=25.44u
 XRholdn lower_n quiet vss rppd w=0.5u l=190u b=0 $ 100 kOhm
 
 * COMPENSATION
-XCcompp outp comp_p cap_cmim w=33u l=33u $ 1.6 pF, grows with the pair gm to hold the crossover near 40 MHz
+XCcompp1 outp comp_p cap_cmim w=23.32u l=23.32u $ 1.6 pF in two units, grows with the pair gm to hold the crossover near 40 MHz
+XCcompp2 outp comp_p cap_cmim w=23.32u l=23.32u
 XRzerop comp_p drive_p vss rppd w=2u l=2.9u b=0 $ 400 Ohm
-XCcompn outn comp_n cap_cmim w=33u l=33u $ 1.6 pF
+XCcompn1 outn comp_n cap_cmim w=23.32u l=23.32u $ 1.6 pF
+XCcompn2 outn comp_n cap_cmim w=23.32u l=23.32u
 XRzeron comp_n drive_n vss rppd w=2u l=2.9u b=0 $ 400 Ohm
 
 * COMMON-MODE FEEDBACK
@@ -95,8 +99,22 @@ XMslowsource cm_slow cm_ref vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ 1/12 of the 
 XMsensecopy sense_copy cm_sense vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1/12 of the sense current
 XMsensediode sense_copy sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
 XMslowsink cm_slow sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
-XCslow cm_slow vdd cap_cmim w=81.6u l=81.6u $ 10 pF
-XCslowlow cm_slow vss cap_cmim w=81.6u l=81.6u $ 10 pF, starts cm_slow near its working point
+XCslow1 cm_slow vdd cap_cmim w=28.82u l=28.82u $ 10 pF in eight units
+XCslow2 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow3 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow4 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow5 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow6 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow7 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslow8 cm_slow vdd cap_cmim w=28.82u l=28.82u
+XCslowlow1 cm_slow vss cap_cmim w=28.82u l=28.82u $ 10 pF, starts cm_slow near its working point
+XCslowlow2 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow3 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow4 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow5 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow6 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow7 cm_slow vss cap_cmim w=28.82u l=28.82u
+XCslowlow8 cm_slow vss cap_cmim w=28.82u l=28.82u
 
 * WIRE LOAD ESTIMATES
 Cwirefoldp fold_p vss 20f
