@@ -1,10 +1,22 @@
 Ardvane small-signal response, 10 MHz range
 .include cells/ardvane.sp
+.param range_level=0
+
+* CORE UNDER XCORE
+* The same nesting as ardvane, so that the shared node sets reach the core.
+.subckt ardvane_split inp inn outp outn iref range_lo vdd vss
++ tia_outp tia_outn rej_outp rej_outn rfbp rfbn
++ vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
+Xcore inp inn outp outn iref range_lo vdd vss
++ tia_outp tia_outn rej_outp rej_outn rfbp rfbn
++ vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
++ ardvane_core
+.ends ardvane_split
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vrange range 0 0
+Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
 
 * SOURCE
@@ -16,7 +28,7 @@ Csource inp inn 2p
 Xdut inp inn outp outn iref range_lo vdd 0
 + outp outn rfbp rfbn rfbp rfbn
 + tiap tian chfp chfn rejp rejn vdd vdd
-+ ardvane_core
++ ardvane_split
 Vtiap inp tiap 0
 Vtian inn tian 0
 Vchfp inp chfp 0
@@ -32,6 +44,7 @@ Cloadn outn 0 2p
 
 * START NEAR VCM
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd} v(rfbp)={0.463*vdd} v(rfbn)={0.463*vdd}
+.include benches/nodeset.inc
 
 .control
 ac dec 100 100k 1g

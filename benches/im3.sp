@@ -1,10 +1,11 @@
 Ardvane two-tone intermodulation, 10 MHz range
 .include cells/ardvane.sp
+.param range_level=0
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Vrange range 0 0
+Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
 
 * TWO 1 MA TONES
@@ -23,6 +24,7 @@ Cloadn outn 0 2p
 
 * START NEAR VCM
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+.include benches/nodeset.inc
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn)

@@ -11,6 +11,17 @@ Ardvane loop gains by Tian's method, both ranges
 .param rej_i={(run==6 || run==8) ? 1 : 0}
 .param phase_n={(run==1 || run==2 || run==5 || run==6) ? 180 : 0}
 
+* CORE UNDER XCORE
+* The same nesting as ardvane, so that the shared node sets reach the core.
+.subckt ardvane_split inp inn outp outn iref range_lo vdd vss
++ tia_outp tia_outn rej_outp rej_outn rfbp rfbn
++ vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
+Xcore inp inn outp outn iref range_lo vdd vss
++ tia_outp tia_outn rej_outp rej_outn rfbp rfbn
++ vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
++ ardvane_core
+.ends ardvane_split
+
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -25,7 +36,7 @@ Csource inp inn 2p
 Xdut inp inn outp outn iref range_lo vdd 0
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + inp inn inp inn inp inn vdd vdd
-+ ardvane_core
++ ardvane_split
 
 * TIA PROBE
 Vtiap outp tia_outp dc 0 ac {tia_v}
@@ -47,6 +58,7 @@ Cloadn outn 0 2p
 
 * START NEAR VCM
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(rfbp)={0.463*vdd} v(rfbn)={0.463*vdd}
+.include benches/nodeset.inc
 
 .control
 set appendwrite
@@ -56,7 +68,7 @@ foreach level 0 1
     alterparam run=$step
     reset
     ac dec 40 10k 3g
-    wrdata loops.txt v(tia_outp) v(tia_outn) v(outp) v(outn) i(vtiap) i(vtian) v(inp) v(inn) v(rej_outp) v(rej_outn) v(rfbp) v(rfbn) i(vrejp) i(vrejn) v(xdut.sump) v(xdut.sumn)
+    wrdata loops.txt v(tia_outp) v(tia_outn) v(outp) v(outn) i(vtiap) i(vtian) v(inp) v(inn) v(rej_outp) v(rej_outn) v(rfbp) v(rfbn) i(vrejp) i(vrejn) v(xdut.xcore.sump) v(xdut.xcore.sumn)
   end
 end
 .endc

@@ -23,6 +23,7 @@ Cloadn outn 0 2p
 
 * START NEAR VCM
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+.include benches/nodeset.inc
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn)
