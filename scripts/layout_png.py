@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 
 def layer_properties():
-    roots = [os.environ.get("KLAYOUT_PATH", "")]
+    roots = os.environ.get("KLAYOUT_PATH", "").split(os.pathsep)
     if os.environ.get("PDK_ROOT"):
         roots.append(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     for root in roots:
