@@ -138,9 +138,33 @@ def _settled(time, waves, since):
     return max(latest, near)
 
 
+def _excursions(time, waves):
+    """Rail-to-rail swings of the rejamp outputs, the larger count of the two outputs.
+
+    A swing is a crossing from within 10% of vdd of one rail to within 10% of the other, counted
+    once vdd holds its final value.
+    """
+    supply = waves["vdd"]
+    final = supply[-1]
+    if final <= 0.5:
+        raise BenchDataError(f"vdd ends at {final:.3f} V, so the supply never came up")
+    away = np.nonzero(np.abs(supply - final) > 1e-3 * final)[0]
+    start = away[-1] + 1 if away.size else 0
+    if time[-1] - time[start] < 1e-6:
+        raise BenchDataError("vdd reaches its final value less than 1 us before the run ends")
+    counts = []
+    for name in ("rejp", "rejn"):
+        level = waves[name][start:] / supply[start:]
+        rails = np.where(level < 0.1, -1, np.where(level > 0.9, 1, 0))
+        rails = rails[rails != 0]
+        counts.append(int(np.count_nonzero(np.diff(rails))))
+    return max(counts)
+
+
 def startup(folder):
     time, waves = read_tran(folder / "startup.txt", STARTUP)
     _show("settle_us", _settled(time, waves, 0.0) * 1e6)
+    _show("rej_excursions", _excursions(time, waves))
     late = time > time[-1] - 1e-6
     supply = np.mean(waves["vdd"][late])
     # The supply's current flows into its positive node; the ammeters' flows on into each amplifier.
@@ -156,8 +180,10 @@ def startup(folder):
     _show("out_cm_v", (waves["outp"][-1] + waves["outn"][-1]) / 2)
     time, waves = read_tran(folder / "startup_slow.txt", STARTUP)
     _show("settle_slow_us", _settled(time, waves, 100e-6) * 1e6)
+    _show("rej_excursions_slow", _excursions(time, waves))
     time, waves = read_tran(folder / "startup_late.txt", STARTUP)
     _show("settle_late_iref_us", _settled(time, waves, 3.1e-6) * 1e6)
+    _show("rej_excursions_late", _excursions(time, waves))
 
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "noise": noise, "im3": im3,

@@ -151,11 +151,67 @@ def test_startup_settles_and_splits_power(tmp_path, capsys):
     assert found["power_tia_mw"] == pytest.approx(3.84, rel=1e-3)
     assert found["power_rest_mw"] == pytest.approx(0.96, rel=1e-3)
     assert found["settle_us"] == pytest.approx(1 + 0.3 * np.log(0.556 / 0.005), rel=0.02)
+    assert found["rej_excursions"] == found["rej_excursions_slow"] == found["rej_excursions_late"] == 0
 
 
 def test_startup_fails_with_the_rejamp_latched(tmp_path):
     for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
         write_startup(tmp_path / name, 0.05)
+    with pytest.raises(BenchDataError):
+        benches.startup(tmp_path)
+
+
+def write_swings(path, rejamp_p, rejamp_n):
+    """A settled start-up whose rejamp outputs follow the given (time, volts) corners."""
+    write_startup(path, 0.556)
+    table = np.loadtxt(path)
+    time = table[:, 0]
+    table[:, 13] = np.interp(time, *zip(*rejamp_p))
+    table[:, 15] = np.interp(time, *zip(*rejamp_n))
+    np.savetxt(path, table)
+
+
+# One swing to vdd during the ramp, five rail to rail after it, and two that stop short of a rail.
+FIVE = [(0, 0), (0.5e-6, 0.59), (0.6e-6, 0.01), (1.2e-6, 0.01), (1.3e-6, 1.18), (1.6e-6, 1.19), (1.7e-6, 0.02),
+        (2.0e-6, 0.02), (2.1e-6, 1.17), (2.4e-6, 1.17), (2.5e-6, 0.6), (2.7e-6, 1.15), (2.8e-6, 0.03), (3.1e-6, 0.2),
+        (3.2e-6, 0.03), (3.5e-6, 1.17), (3.8e-6, 0.556), (10e-6, 0.556)]
+ONE = [(0, 0), (1.5e-6, 0.01), (1.7e-6, 1.19), (2.0e-6, 0.556), (10e-6, 0.556)]
+
+
+@pytest.mark.parametrize("rejamp_p, rejamp_n", [(FIVE, ONE), (ONE, FIVE)])
+def test_startup_counts_the_worse_output_after_the_ramp(tmp_path, capsys, rejamp_p, rejamp_n):
+    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
+        write_startup(tmp_path / name, 0.556)
+    write_swings(tmp_path / "startup_slow.txt", rejamp_p, rejamp_n)
+    write_swings(tmp_path / "startup_late.txt", ONE, ONE)
+    benches.startup(tmp_path)
+    found = printed(capsys)
+    assert found["rej_excursions"] == 0
+    assert found["rej_excursions_slow"] == 5
+    assert found["rej_excursions_late"] == 1
+
+
+def test_startup_refuses_a_supply_that_never_rises(tmp_path):
+    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
+        write_startup(tmp_path / name, 0.556)
+    table = np.loadtxt(tmp_path / "startup_late.txt")
+    table[:, 1] = 0
+    np.savetxt(tmp_path / "startup_late.txt", table)
+    with pytest.raises(BenchDataError, match="vdd"):
+        benches.startup(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_startup_refuses_a_missing_or_garbled_run(tmp_path, damage):
+    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
+        write_startup(tmp_path / name, 0.556)
+    path = tmp_path / "startup_slow.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace(" ", " x", 1)
+        path.write_text("\n".join(lines))
     with pytest.raises(BenchDataError):
         benches.startup(tmp_path)
 
