@@ -161,6 +161,34 @@ Rejection amplifier
   4.9 us. The margin is thin; a start-up aid that lifts the input common mode while the
   tail is collapsed, or a top current that follows the pair with no lag and a ratio above
   one, is the next step.
+- **Rail-to-rail relaxation at start-up, the cause.** With the integrator split and Rdc at
+  0.2 MOhm the rejamp outputs still crossed from rail to rail 13 times after the 1 us ramp at
+  ss_cold_highrc (9 at ss_cold_lowrc, 7 at ss_hot_highrc, 5 at tt and ss_hot_lowrc, 2 at
+  ff_cold_lowrc, and 9 with the late reference at ss_hot_lowrc), with supply peaks near 10 mA.
+  With cm_slow held by a source and swept, the fast loop alone cycled at 2 to 3 MHz wherever
+  the outputs sat near the low rail, so the integrator only paced the cycle. The cycle starts
+  when the pair turns on from a low input common mode. pair_mirror carries every top gate
+  (about 5 pF) and was pulled down by a replica at 1/20 of the pair, so the top current came
+  50 to 150 ns late. Meanwhile the pair drew its current from the folds and the outputs went
+  to vdd, and the input common mode followed them through Rdc. The replica now takes a fifth
+  of the pair current (40 um a side, with an 80 um diode), and the tails grow from 168 to
+  192 um to keep about 390 uA in each half of the pair. No swing is left at the six corners
+  in any of the three start-up runs, and power at tt rises from 9.70 to 9.84 mW.
+- **A cascoded replica was slower still.** With the replica drains held at the fold level by
+  a PMOS cascode, the top ratio equals the width ratio (1.00 at tt against 0.98) and the
+  replica stays out of triode at a high input common mode. pair_mirror was then pulled down
+  only by the cascode's 2 to 4 uA bias, the top current lagged the pair by about 0.4 us, and
+  the outputs were still cycling 10 us after the ramp.
+- **Steering the tail into the folds oscillated.** A small device on the tail with its gate
+  at vcm and its drains on the folds kept the fold current when the summing nodes fell. The
+  replica then turned the Rdc path into a strong negative one with a 0.27 us lag, and the
+  outputs oscillated rail to rail at about 6 MHz for 4 us.
+- **High state on the slow ramp below 0.83 V (open).** On the 100 us ramp at ss_cold_highrc,
+  and at ff with 85 C and 1.08 V, the outputs follow vdd from about 0.6 V, because the tail
+  rises above pair_mirror and the replica turns off. They fall to 0 V and recover to VCM as
+  vdd passes 0.8 to 0.83 V. That is one swing below the supply range, which the swing count
+  does not see because it starts once vdd is final. The first cut cycled there until vdd
+  reached 0.96 V.
 
 Filter
 ------
@@ -180,3 +208,10 @@ Filter
   reached the inputs through CTIA with a feedback factor near 0.4. Through the tail that
   path opposes the CMFB. Half of Chf now goes to ground (125 pF across plus 250 pF from each
   side), which keeps the differential load and gives the common-mode loop 66 degrees.
+- **Start-up at ss_cold_highrc now waits for the TIA (open).** With the rejamp quiet, start-up
+  at ss_cold_highrc went from 4.93 to 6.37 us against the 5 us row (ss_cold_lowrc from 3.37 to
+  4.11 us). After the 1 us ramp the TIA outputs sit near 0.26 V with its tail at a few
+  millivolts, and their common mode creeps to VCM only as fast as RTIA charges the input node
+  (about 620 pF a side) from a 6 to 16 mV difference. The rejamp's swings had been pushing
+  that node up through Cfb. With the reference 3 us late the same corner starts in 1.0 us.
+  The fix belongs in tia_opamp.
