@@ -210,8 +210,9 @@ Filter
   side), which keeps the differential load and gives the common-mode loop 66 degrees.
 - **Start-up at ss_cold_highrc now waits for the TIA (open).** With the rejamp quiet, start-up
   at ss_cold_highrc went from 4.93 to 6.37 us against the 5 us row (ss_cold_lowrc from 3.37 to
-  4.11 us). After the 1 us ramp the TIA outputs sit near 0.26 V with its tail at a few
-  millivolts, and their common mode creeps to VCM only as fast as RTIA charges the input node
-  (about 620 pF a side) from a 6 to 16 mV difference. The rejamp's swings had been pushing
-  that node up through Cfb. With the reference 3 us late the same corner starts in 1.0 us.
-  The fix belongs in tia_opamp.
+  4.11 us). After the 1 us ramp the TIA outputs sit near 0.26 V and its tail near 0 V. At
+  3 us the loads (122 uA a side) match the collapsed pair (90 uA of 940) plus the CMFB
+  reference sink (32 uA), so the CMFB holds a near balance, and the common mode creeps to VCM
+  only as fast as RTIA charges the input node (about 620 pF a side) from a 6 to 16 mV
+  difference. The rejamp's swings had been pushing that node up through Cfb. With the
+  reference 3 us late the same corner starts in 1.0 us. The fix belongs in tia_opamp.
