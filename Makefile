@@ -1,8 +1,13 @@
 CONFIG := signoff/ardvane.toml
+CONFIGS := signoff/ardvane.toml signoff/rejamp.toml
 BENCHES := ac ac_low noise im3 function loops step startup
 TT := build/tt
 
-.PHONY: all results plots test pytest signoff clean
+.PHONY: all results plots layout test pytest signoff clean
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/rejamp.gds
 
 all: results
 
@@ -22,14 +27,25 @@ results: $(BENCHES:%=$(TT)/%.log)
 	@head -n 2 build/signoff/ardvane.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/ardvane.sim.$$bench/spec/table.md; done
 
+# DRAWN CORE
+# A failed or clamped run leaves no GDS behind, so signoff never judges a stale drawing.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/rejamp.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rejamp.tcl < /dev/null > $(@D)/rejamp.log 2>&1 \
+		|| { tail -n 20 $(@D)/rejamp.log; rm -f $@; exit 1; }
+	@test -s $@ || { tail -n 20 $(@D)/rejamp.log; echo "no GDS was written"; exit 1; }
+
 # WHOLE CHECK
-test: pytest signoff
+# signoff builds nothing, so the layout comes first. Every configuration runs even when one fails.
+test: layout pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
