@@ -33,7 +33,6 @@ proc place {generator x y args} {
 # m: MOS unit {m w l nf inner gate outer}, w a finger, inner and outer the two sets of diffusion columns
 # r: rppd bar {r w l top bottom}
 # chain: rppd bars in series {chain w l count first last}
-# c: MIM unit {c side top bottom}
 # Every item draws itself from its left edge and returns its pins as {net channel x layer y}.
 proc mos_width {l nf} {expr {$nf * ($l + 0.38) + 0.3}}
 
@@ -42,8 +41,6 @@ proc item_width {item} {
         m {lassign $item kind w l nf; return [mos_width $l $nf]}
         r {lassign $item kind w l; return [expr {$w + 0.4}]}
         chain {lassign $item kind w l count; return [expr {$count * ($w + 0.9) - 0.5}]}
-        c {return [expr {[lindex $item 1] + 1.2}]}
-        band {return $::band_width}
     }
 }
 
@@ -51,8 +48,6 @@ proc item_height {item} {
     switch [lindex $item 0] {
         m {return [lindex $item 1]}
         r - chain {return [expr {[lindex $item 2] + 0.5}]}
-        c {return [expr {[lindex $item 1] + 4.0}]}
-        band {return 0}
     }
 }
 
@@ -86,8 +81,8 @@ proc draw_res {item x ybase} {
 
     # the generator's box sits 0.2 um left of and 0.18 um below its drawing
     place rppd [expr {$xc - $w / 2.0}] [expr {$yc - $l / 2.0 - 0.43}] w $w l $l bar 0 guard 0
-    lappend ::resistors [list [expr {$xc - $w / 2.0 - 0.2}] [expr {$yc - $l / 2.0 - 0.61}] \
-        [expr {$xc + $w / 2.0 + 0.2}] [expr {$yc + $l / 2.0 + 0.61}]]
+    lappend ::resistors [list [snap [expr {$xc - $w / 2.0 - 0.2}]] [snap [expr {$yc - $l / 2.0 - 0.61}]] \
+        [snap [expr {$xc + $w / 2.0 + 0.2}]] [snap [expr {$yc + $l / 2.0 + 0.61}]]]
     return [list [list $top top $xc m2 [expr {$yc + $l / 2.0 + 0.24}]] \
         [list $bottom bottom $xc m2 [expr {$yc - $l / 2.0 - 0.24}]]]
 }
@@ -113,24 +108,6 @@ proc draw_chain {item x ybase} {
         lappend pins [list $last bottom $xbottom m2 $ybottom]
     }
     return $pins
-}
-
-# MIM unit with a metal5 tab on its bottom plate and a TopMetal1 strap down to a metal5 island
-proc draw_cap {item x ybase} {
-    lassign $item kind side top bottom
-    set plate [expr {$ybase + 2.4}]
-    place cap_cmim $x $plate w $side l $side
-    set xtab [expr {$x + 1.5}]
-    rect m5 [expr {$xtab - 0.5}] [expr {$ybase - 0.1}] [expr {$xtab + 0.5}] [expr {$plate + 0.5}]
-    pad m4 $xtab $ybase 0.25
-    pad via4 $xtab $ybase 0.1
-    set xisland [expr {$x + $side - 1.0}]
-    rect m5 [expr {$xisland - 0.82}] [expr {$ybase - 0.3}] [expr {$xisland + 0.82}] [expr {$ybase + 1.3}]
-    pad m4 $xisland $ybase 0.25
-    pad via4 $xisland $ybase 0.1
-    pad via5 $xisland [expr {$ybase + 0.85}] 0.31
-    rect m6 [expr {$xisland - 0.82}] [expr {$ybase + 0.12}] [expr {$xisland + 0.82}] [expr {$plate + 3.0}]
-    return [list [list $top bottom $xisland m4 $ybase] [list $bottom bottom $xtab m4 $ybase]]
 }
 
 # TRACKS
@@ -185,7 +162,7 @@ proc row {type items y} {
         set total [expr {$total + [item_width $item] + 0.4}]
         set height [expr {max($height, [item_height $item])}]
     }
-    set rail_net [dict get {n vss p vdd r {} c {}} $type]
+    set rail_net [dict get {n vss p vdd r {}} $type]
     if {$rail_net ne ""} {
         rail $type [expr {-$total / 2.0 - 1.0}] [expr {$total / 2.0 + 1.0}] $y
         set yrail [expr {$y + 1.0}]
@@ -203,7 +180,6 @@ proc row {type items y} {
                 lappend lower [lindex $item 4]
                 if {[lindex $item 3] % 2 == 0} {lappend lower [lindex $item 5]}
             }
-            c {lappend lower [lindex $item 2] [lindex $item 3]}
         }
     }
     set lower [lsearch -all -inline -not -exact $lower $rail_net]
@@ -212,12 +188,12 @@ proc row {type items y} {
 
     set pins {}
     set x [expr {-$total / 2.0}]
+    set ::half_width [expr {max($::half_width, $total / 2.0 + 1.5)}]
     foreach item $items {
         switch [lindex $item 0] {
             m {lappend pins {*}[draw_mos $type $item $x $ybase]}
             r {lappend pins {*}[draw_res $item $x $ybase]}
             chain {lappend pins {*}[draw_chain $item $x $ybase]}
-            c {lappend pins {*}[draw_cap $item $x $ybase]}
         }
         set x [expr {$x + [item_width $item] + 0.4}]
     }
@@ -257,11 +233,14 @@ proc row {type items y} {
 proc mirror {items} {
     set swapped {}
     foreach item [lreverse $items] {
-        lappend swapped [lmap word $item {
-            if {[dict exists $::sides $word]} {dict get $::sides $word} else {set word}
-        }]
+        lappend swapped [lmap word $item {swap $word}]
     }
     return $swapped
+}
+
+proc swap {net} {
+    if {[dict exists $::sides $net]} {return [dict get $::sides $net]}
+    return $net
 }
 
 proc repeat {count args} {
@@ -270,29 +249,67 @@ proc repeat {count args} {
     return $items
 }
 
+# CAPACITORS
+# MIM units in rows beside the devices, mirrored about x = 0. Below each row a TopMetal1 strap takes
+# the top plates and a metal5 strap the bottom plates across the devices to their spines.
+proc cap_row {count side nets y} {
+    set pitch [expr {$side + 1.6}]
+    set plate [expr {$y + 6.0}]
+    foreach mirror {-1 1} {top bottom} $nets {
+        set outer [expr {$mirror * ($::cap_edge + $count * $pitch - 0.4)}]
+        for {set index 0} {$index < $count} {incr index} {
+            set x [expr {$mirror > 0 ? $::cap_edge + $index * $pitch : -$::cap_edge - ($index + 1) * $pitch + 0.4}]
+            place cap_cmim $x $plate w $side l $side
+            rect m5 [expr {$x + 1.0}] [expr {$y + 3.4}] [expr {$x + 2.0}] [expr {$plate + 0.5}]
+            rect m6 [expr {$x + $side - 1.8}] [expr {$y + 1.0}] [expr {$x + $side - 0.16}] [expr {$plate + 3.0}]
+        }
+        foreach {layer net y1 y2} [list m5 $bottom 3.4 4.4 m6 $top 1.0 2.64] {
+            set xs [dict get $::spine $net]
+            set inner [expr {$xs - $mirror * 0.82}]
+            rect $layer [expr {min($outer, $inner)}] [expr {$y + $y1}] [expr {max($outer, $inner)}] [expr {$y + $y2}]
+            set ymid [expr {$y + ($y1 + $y2) / 2.0}]
+            if {$layer eq "m5"} {
+                rect via4 [expr {$xs - max(0.1, [spine_width $net] / 2.0 - 0.1)}] [expr {$ymid - 0.4}] \
+                    [expr {$xs + max(0.1, [spine_width $net] / 2.0 - 0.1)}] [expr {$ymid + 0.4}]
+            } else {
+                rect m5 [expr {$xs - 0.45}] [expr {$ymid - 0.95}] [expr {$xs + 0.45}] [expr {$ymid + 0.45}]
+                pad via5 $xs $ymid 0.31
+                pad via4 $xs [expr {$ymid - 0.7}] 0.1
+            }
+            lappend ::tracks [list $net $xs $xs $ymid 0 strap]
+        }
+    }
+    return [expr {$plate + $side + 1.2}]
+}
+
 # SPINES
 # Each net has one metal4 spine in the central band, and each of its tracks runs to it and meets it with via3.
-proc spines {} {
+proc spine_positions {} {
     set x [expr {-$::band_width / 2.0}]
     foreach net $::order {
         set ws [spine_width $net]
         dict set ::spine $net [expr {$x + $ws / 2.0}]
         set x [expr {$x + $ws + 0.4}]
     }
+}
+
+proc spines {} {
     foreach net $::order {
         set xs [dict get $::spine $net]
         set ws [spine_width $net]
         set ys {}
         foreach track $::tracks {
-            lassign $track tnet x1 x2 ytrack h
+            lassign $track tnet x1 x2 ytrack h kind
             if {$tnet ne $net} continue
-            set x1 [expr {min($x1, $xs - $ws / 2.0)}]
-            set x2 [expr {max($x2, $xs + $ws / 2.0)}]
-            rect m3 [expr {$x1 - 0.2}] [expr {$ytrack - $h / 2.0}] [expr {$x2 + 0.2}] [expr {$ytrack + $h / 2.0}]
-            set half [expr {max(0.1, $h / 2.0 - 0.1)}]
-            rect via3 [expr {$xs - max(0.1, $ws / 2.0 - 0.1)}] [expr {$ytrack - $half}] \
-                [expr {$xs + max(0.1, $ws / 2.0 - 0.1)}] [expr {$ytrack + $half}]
-            lappend ys [expr {$ytrack - $h / 2.0}] [expr {$ytrack + $h / 2.0}]
+            if {$kind ne "strap"} {
+                set x1 [expr {min($x1, $xs - $ws / 2.0)}]
+                set x2 [expr {max($x2, $xs + $ws / 2.0)}]
+                rect m3 [expr {$x1 - 0.2}] [expr {$ytrack - $h / 2.0}] [expr {$x2 + 0.2}] [expr {$ytrack + $h / 2.0}]
+                set half [expr {max(0.1, $h / 2.0 - 0.1)}]
+                rect via3 [expr {$xs - max(0.1, $ws / 2.0 - 0.1)}] [expr {$ytrack - $half}] \
+                    [expr {$xs + max(0.1, $ws / 2.0 - 0.1)}] [expr {$ytrack + $half}]
+            }
+            lappend ys [expr {$ytrack - $h / 2.0 - 0.6}] [expr {$ytrack + $h / 2.0 + 0.6}]
         }
         if {$ys eq {}} {error "net $net has no track"}
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
@@ -350,7 +367,7 @@ proc add_extblock {file top boxes} {
 set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 vdd vss}
 set order {
     outp lower_p comp_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
-    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vss vdd
+    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss
     quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
     inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_n lower_n outn
 }
@@ -418,12 +435,17 @@ set fold_half [concat [list $fold_dummy {m 8 1 1 fold_p branch_bias vdd} {m 10 1
     [repeat 2 {m 10 0.3 2 drive_p pcascode_bias fold_p} {m 10 0.3 2 drive_n pcascode_bias fold_n}]]
 set fold_row [concat $fold_half [mirror $fold_half]]
 
-set resistor_half [list {chain 0.5 23.75 8 lower_p quiet} {r 2 2.9 drive_p comp_p} {r 0.5 9.4 sense_tailp ref_tailp}]
+set resistor_half [list {chain 0.5 9.5 20 lower_p quiet} {r 2 2.9 drive_p comp_p} {r 0.5 9.4 sense_tailp ref_tailp}]
 set resistor_row [concat $resistor_half [mirror $resistor_half]]
 
-set split_half [list {c 25.44 drive_p lower_p} {c 25.44 drive_p lower_p} {c 23.32 outp comp_p} {c 23.32 outp comp_p}]
-set slow_high {c 28.82 cm_slow vdd}
-set slow_low {c 28.82 cm_slow vss}
+set cap_rows {
+    {2 25.44 {drive_p lower_p drive_n lower_n}}
+    {2 23.32 {outp comp_p outn comp_n}}
+    {2 28.82 {cm_slow vdd cm_slow vss}}
+    {2 28.82 {cm_slow vdd cm_slow vss}}
+    {2 28.82 {cm_slow vdd cm_slow vss}}
+    {2 28.82 {cm_slow vdd cm_slow vss}}
+}
 
 # LAYOUT
 if {[catch {
@@ -434,19 +456,25 @@ if {[catch {
     load rejamp
     box values 0 0 0 0
 
+    set half_width 0.0
+    spine_positions
+
     set y 0.0
-    foreach {type items} [list n $pair_row n $tail_row n $sink_row n $cmfb_row n $out_n_row] {
+    foreach {type items} [list n $out_n_row n $sink_row n $cmfb_row n $tail_row n $pair_row] {
         set y [row $type $items $y]
     }
-    set y [row p $out_p_row [expr {$y + 1.5}]]
-    set y [row p $top_row $y]
-    set y [row p $fold_row $y]
-    set y [row r $resistor_row [expr {$y + 1.5}]]
-    set y [row c [concat $split_half band [mirror $split_half]] $y]
-    foreach count {3 3 2} {
-        set y [row c [concat [repeat $count $slow_high] band [repeat $count $slow_low]] $y]
+    set y [expr {$y + 1.5}]
+    foreach {type items} [list p $top_row p $out_p_row p $fold_row] {
+        set y [row $type $items $y]
     }
+    set y [row r $resistor_row [expr {$y + 1.5}]]
     foreach {x1 y1 x2 y2} $wells {rect nwell $x1 $y1 $x2 $y2}
+
+    set cap_edge [expr {$half_width + 2.0}]
+    set y 0.0
+    foreach cap $cap_rows {
+        set y [cap_row {*}$cap $y]
+    }
     spines
 
     file mkdir build/layout
