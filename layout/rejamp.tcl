@@ -1,5 +1,3 @@
-# Draws the rejamp core of cells/rejamp.sp from the kit's generators and writes build/layout/rejamp.gds.
-
 # STOP ON A CLAMPED SIZE
 # The generators print a message on stderr and go on with a clamped size, so such a message ends the run.
 rename puts generator_puts
