@@ -11,10 +11,10 @@ proc puts {args} {
 }
 
 # DRAWING PRIMITIVES
-proc snap {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
+proc ongrid {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     paint $layer
 }
 
@@ -22,9 +22,25 @@ proc pad {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Magic names a generated cell by a short hash of its parameters and draws a colliding device into
+# the cell already made, so a collision is steered off with an extra parameter that no generator reads.
+# A generator that fails prints its error and leaves an empty cell, which is caught here too.
 proc place {generator x y args} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::$generator [format U%03d [incr ::unit]] {*}$args
+    set name [format U%03d [incr ::unit]]
+    for {set variant 0} {1} {incr variant} {
+        set parameters [expr {$variant ? [list {*}$args variant $variant] : $args}]
+        set expected [magic::gencell_defaults $generator sg13g2 [dict create {*}$parameters]]
+        set expected ${generator}_[magic::get_gencell_hash [sg13g2::${generator}_check $expected]]
+        if {![dict exists $::made $expected] || [dict get $::made $expected] eq $parameters} break
+    }
+    dict set ::made $expected $parameters
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    if {[instance list celldef $name] ne $expected} {error "$generator $args was drawn as [instance list celldef $name]"}
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {error "$generator $args drew nothing"}
+    select clear
 }
 
 # ROW ITEMS
@@ -79,8 +95,8 @@ proc draw_res {item x ybase} {
 
     # the generator's box sits 0.2 um left of and 0.18 um below its drawing
     place rppd [expr {$xc - $w / 2.0}] [expr {$yc - $l / 2.0 - 0.43}] w $w l $l bar 0 guard 0
-    lappend ::resistors [list [snap [expr {$xc - $w / 2.0 - 0.2}]] [snap [expr {$yc - $l / 2.0 - 0.61}]] \
-        [snap [expr {$xc + $w / 2.0 + 0.2}]] [snap [expr {$yc + $l / 2.0 + 0.61}]]]
+    lappend ::resistors [list [ongrid [expr {$xc - $w / 2.0 - 0.2}]] [ongrid [expr {$yc - $l / 2.0 - 0.61}]] \
+        [ongrid [expr {$xc + $w / 2.0 + 0.2}]] [ongrid [expr {$yc + $l / 2.0 + 0.61}]]]
     return [list [list $top top $xc m2 [expr {$yc + $l / 2.0 + 0.24}]] \
         [list $bottom bottom $xc m2 [expr {$yc - $l / 2.0 - 0.24}]]]
 }
@@ -250,10 +266,20 @@ proc repeat {count args} {
 # CAPACITORS
 # MIM units in rows beside the devices, mirrored about x = 0. Below each row a TopMetal1 strap takes
 # the top plates and a metal5 strap the bottom plates across the devices to their spines.
-proc cap_row {count side nets y} {
-    set pitch [expr {$side + 1.6}]
+proc cap_row {left right y} {
+    set count [llength $left]
+    if {$count != [llength $right]} {error "$left and $right differ in count"}
+    lassign [device [lindex $left 0]] - - values
+    set side [dict get $values w]
     set plate [expr {$y + 6.0}]
-    foreach mirror {-1 1} {top bottom} $nets {
+    foreach mirror {-1 1} names [list $left $right] {
+        foreach name $names {
+            lassign [device $name] nets - values
+            if {[dict get $values w] != $side || [dict get $values l] != $side} {error "$name is no square of $side um"}
+            if {$nets ne [lindex [device [lindex $names 0]] 0]} {error "$name differs from its row in its nets"}
+        }
+        lassign [lindex [device [lindex $names 0]] 0] top bottom
+        set pitch [expr {$side + 1.6}]
         set outer [expr {$mirror * ($::cap_edge + $count * $pitch - 0.4)}]
         for {set index 0} {$index < $count} {incr index} {
             set x [expr {$mirror > 0 ? $::cap_edge + $index * $pitch : -$::cap_edge - ($index + 1) * $pitch + 0.4}]
@@ -315,7 +341,7 @@ proc spines {} {
         rect m4 [expr {$xs - $ws / 2.0}] $y1 [expr {$xs + $ws / 2.0}] $y2
 
         # pins in the schematic's port order, inner nets labelled by name
-        box values [snap [expr {$xs - 0.1}]]um [snap [expr {$y2 - 0.3}]]um [snap [expr {$xs + 0.1}]]um [snap [expr {$y2 - 0.1}]]um
+        box values [ongrid [expr {$xs - 0.1}]]um [ongrid [expr {$y2 - 0.3}]]um [ongrid [expr {$xs + 0.1}]]um [ongrid [expr {$y2 - 0.1}]]um
         label $net c m4
         set index [lsearch $::ports $net]
         if {$index >= 0} {
@@ -381,73 +407,154 @@ set wide {vdd {3.0 4.0} vss {3.0 4.0} outp {2.0 3.0} outn {2.0 3.0}}
 set band_width -0.4
 foreach net $order {set band_width [expr {$band_width + [spine_width $net] + 0.4}]}
 
-# DEVICES
-# Unit lists are written for the left half where a row is mirrored.
-set pair_a {m 10 0.5 2 fold_p inp tail}
-set pair_b {m 10 0.5 2 fold_n inn tail}
-set pair_dummy {m 10 0.5 1 vss vss vss}
-set pair_row [concat [list $pair_dummy {m 10 0.5 1 pair_mirror inp tail}] \
-    [repeat 5 $pair_a $pair_b $pair_b $pair_a] [list {m 10 0.5 1 pair_mirror inn tail} $pair_dummy]]
+# SCHEMATIC
+# Sizes, finger counts and nets are read from cells/rejamp.sp, so the rows below only say where
+# each device goes, and a resized device is drawn again by rerunning the script.
+proc read_schematic {file} {
+    set channel [open $file]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set devices {}
+    foreach line $lines {
+        set line [lindex [split $line "\$"] 0]
+        if {![regexp {^(X\S+)\s+(.*)$} $line -> name rest]} continue
+        set nets {}
+        set values {}
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=([0-9.]+)(u?)$} $word -> key number micro]} {
+                if {$key in {w l} && $micro ne "u"} {error "$name: write $key in um"}
+                dict set values $key $number
+            } elseif {[string first = $word] >= 0} {
+                error "$name: cannot read $word"
+            } else {
+                lappend nets $word
+            }
+        }
+        dict set devices $name [list [lrange $nets 0 end-1] [lindex $nets end] $values]
+    }
+    return $devices
+}
 
-# the two tails share every terminal, so their fingers alternate freely
-set tail_dummy {m 8 1 1 vss vss vss}
-set tail_row [concat [list $tail_dummy] [repeat 21 {m 8 1 2 tail ibias1 vss}] [list $tail_dummy]]
+# Sizes go to the generators without trailing zeros, which the resistor generator misreads
+proc number {value} {regsub {\.?0+$} [format %.3f $value] ""}
 
-set sink_dummy {m 8 1 1 vss vss vss}
-set sink_half [list $sink_dummy {m 10 0.3 2 drive_p ncascode_bias sink_p} {m 10 0.3 2 drive_n ncascode_bias sink_n} \
-    {m 6.5 1 2 sink_p ibias2 vss} {m 6.5 1 2 sink_n ibias2 vss} {m 8 1 1 sink_p ibias1 vss} {m 8 1 1 sink_n ibias1 vss}]
-set sink_row [concat $sink_half [lreverse $sink_half]]
+proc device {name} {
+    if {![dict exists $::devices $name]} {error "$name is not in the schematic"}
+    return [dict get $::devices $name]
+}
 
-set cmfb_dummy {m 7.5 0.5 1 vss vss vss}
-set cmfb_half [list $cmfb_dummy {m 6 1 2 sense_tailp ibias2 vss} {m 6 1 2 ref_tailp ibias2 vss} \
-    {m 7.5 0.5 2 cm_sense sensep sense_tailp} {m 7.5 0.5 2 cm_ref vcm ref_tailp} \
-    {m 7.5 0.5 2 cm_ref vcm ref_tailp} {m 7.5 0.5 2 cm_sense sensep sense_tailp} $cmfb_dummy]
-set cmfb_row [concat $cmfb_half [mirror $cmfb_half]]
+proc ng {name} {dict get [lindex [device $name] 2] ng}
 
-set out_n_dummy {m 10 0.13 1 vss vss vss}
-set out_n_middle [list {m 8 1 1 ibias1 ibias1 vss} {m 8 1 1 branch_bias ibias1 vss} {m 8 1 1 pcascode_bias ibias1 vss} \
-    {m 0.5 0.3 1 ncascode_bias ncascode_bias vss} {m 4 4 1 sense_copy sense_copy vss} {m 4 4 1 cm_slow sense_copy vss} \
-    {m 6 0.13 1 quiet quiet vss} {m 8 1 1 quiet_bias ibias2 vss} {m 8 1 1 ibias2 ibias2 vss}]
-set out_n_half [concat [list $out_n_dummy] [repeat 12 {m 10 0.13 2 outp lower_p vss}] [list $out_n_dummy]]
-set out_n_row [concat $out_n_half $out_n_middle [mirror $out_n_half]]
+# One unit of nf fingers, its drain on the inner columns
+proc unit {name nf} {
+    lassign [device $name] nets model values
+    lassign $nets drain gate source
+    set width [number [expr {[dict get $values w] / double([dict get $values ng])}]]
+    return [list m $width [dict get $values l] $nf $drain $gate $source]
+}
 
-set out_p_half [concat [list {m 20 0.13 1 vdd vdd vdd}] [repeat 12 {m 20 0.13 2 outp drive_p vdd}] [list {m 20 0.13 1 vdd vdd vdd}]]
-set out_p_middle [list {m 6 1 1 vdd vdd vdd} {m 6 1 2 cm_sense cm_sense vdd} {m 6 1 2 cm_ref cm_ref vdd} \
-    {m 6 1 2 cm_ref cm_ref vdd} {m 6 1 2 cm_sense cm_sense vdd} {m 6 1 1 vdd vdd vdd} \
-    {m 2.1 1 1 cm_slow cm_ref vdd} {m 2 1 1 sense_copy cm_sense vdd} \
-    {m 8 0.5 1 quiet_bias quiet_bias vdd} {m 8 0.5 1 quiet quiet_bias vdd} \
-    {m 4 1 1 branch_bias branch_bias vdd} {m 4 1 1 ncascode_bias branch_bias vdd} \
-    {m 0.8 0.5 1 pcascode_bias pcascode_bias vdd}]
-set out_p_row [concat $out_p_half $out_p_middle [mirror $out_p_half]]
+# Fingers of a device (all by default) as two-finger units and a single one if odd
+proc fingers {name {count {}}} {
+    if {$count eq {}} {set count [ng $name]}
+    set items [repeat [expr {$count / 2}] [unit $name 2]]
+    if {$count % 2} {lappend items [unit $name 1]}
+    return $items
+}
 
-set top_a {m 10 1 2 fold_p pair_mirror vdd}
-set top_b {m 10 1 2 fold_n pair_mirror vdd}
-set top_dummy {m 10 1 1 vdd vdd vdd}
-set top_half [concat [list $top_dummy {m 10 1 1 fold_p pair_mirror vdd}] [repeat 2 $top_a $top_b $top_b $top_a] \
-    [list $top_a $top_b $top_a]]
-set top_row [concat $top_half [list {m 10 1 2 pair_mirror pair_mirror vdd}] [mirror $top_half]]
+# Half of an even device, for rows whose other half is the same list reversed
+proc half {name} {
+    if {[ng $name] % 2} {error "$name needs an even finger count"}
+    return [fingers $name [expr {[ng $name] / 2}]]
+}
 
-set fold_dummy {m 10 1 1 vdd vdd vdd}
-set fold_half [concat [list $fold_dummy {m 8 1 1 fold_p branch_bias vdd} {m 10 1 2 fold_p cm_sense vdd}] \
-    [repeat 3 {m 10 1 2 fold_p cm_slow vdd}] [list {m 10 0.3 1 vdd vdd vdd}] \
-    [repeat 2 {m 10 0.3 2 drive_p pcascode_bias fold_p} {m 10 0.3 2 drive_n pcascode_bias fold_n}]]
-set fold_row [concat $fold_half [mirror $fold_half]]
+# A finger of the same size with every terminal on its rail
+proc dummy {name} {
+    lassign [unit $name 1] kind w l
+    set rail [expr {[lindex [device $name] 1] eq "sg13_lv_pmos" ? "vdd" : "vss"}]
+    return [list m $w $l 1 $rail $rail $rail]
+}
 
-set resistor_half [list {chain 0.5 9.5 20 lower_p quiet} {r 2 2.9 drive_p comp_p} {r 0.5 9.4 sense_tailp ref_tailp}]
-set resistor_row [concat $resistor_half [mirror $resistor_half]]
+# Common centroid by two-finger units, A B B A
+proc centroid {a b} {
+    if {[ng $a] != [ng $b] || [ng $a] % 4} {error "$a and $b need equal finger counts in fours"}
+    return [repeat [expr {[ng $a] / 4}] [unit $a 2] [unit $b 2] [unit $b 2] [unit $a 2]]
+}
 
-set cap_rows {
-    {2 25.44 {drive_p lower_p drive_n lower_n}}
-    {2 23.32 {outp comp_p outn comp_n}}
-    {2 28.82 {cm_slow vdd cm_slow vss}}
-    {2 28.82 {cm_slow vdd cm_slow vss}}
-    {2 28.82 {cm_slow vdd cm_slow vss}}
-    {2 28.82 {cm_slow vdd cm_slow vss}}
+# Two-finger units of a and b in turn, for the left half of a mirrored row. The single finger of an odd count goes first.
+proc alternate {a b} {
+    set items {}
+    if {[ng $a] % 2} {lappend items [unit $a 1]}
+    for {set index 0} {$index < [ng $a] / 2} {incr index} {lappend items [unit [expr {$index % 2 ? $b : $a}] 2]}
+    return $items
+}
+
+proc resistor {name {bars 1}} {
+    lassign [device $name] nets model values
+    lassign $nets first last
+    set w [dict get $values w]
+    set l [dict get $values l]
+    if {$bars == 1} {return [list r $w $l $first $last]}
+    return [list chain $w [number [expr {double($l) / $bars}]] $bars $first $last]
 }
 
 # LAYOUT
+# Magic carries on after a script error, so every error ends the run here with a non-zero exit.
 if {[catch {
+    set devices [read_schematic cells/rejamp.sp]
+
+    # ROWS OF DEVICES
+    # Lists marked half are the left half of a row mirrored about x = 0.
+    set pair_row [concat [list [dummy XMinp]] [fingers XMreplicap] [centroid XMinp XMinn] [fingers XMreplican] [list [dummy XMinn]]]
+
+    # the two tails share every terminal, so their fingers are drawn as one device
+    if {[lindex [device XMtailp] 0] ne [lindex [device XMtailn] 0]} {error "the tails no longer share their nets"}
+    set tail_row [concat [list [dummy XMtailp]] [fingers XMtailp [expr {[ng XMtailp] + [ng XMtailn]}]] [list [dummy XMtailn]]]
+
+    set sink_half [concat [list [dummy XMsinkp]] [half XMncascodep] [half XMncascoden] [half XMsinkcmp] [half XMsinkcmn] \
+        [half XMsinkp] [half XMsinkn]]
+    set sink_row [concat $sink_half [lreverse $sink_half]]
+
+    set cmfb_half [concat [list [dummy XMcmsensep]] [fingers XMcmtailsensep] [fingers XMcmtailrefp] [centroid XMcmsensep XMcmrefp] \
+        [list [dummy XMcmsensep]]]
+    set cmfb_row [concat $cmfb_half [mirror $cmfb_half]]
+
+    set out_n_half [concat [list [dummy XMoutnp]] [fingers XMoutnp] [list [dummy XMoutnp]]]
+    set out_n_middle {}
+    foreach name {XMbias1 XMbranchrefn XMpcascoderefn XMncascoderef XMsensediode XMslowsink XMquiet XMquietrefn XMbias2} {
+        lappend out_n_middle {*}[fingers $name]
+    }
+    set out_n_row [concat $out_n_half $out_n_middle [mirror $out_n_half]]
+
+    set top_half [concat [list [dummy XMtopp]] [alternate XMtopp XMtopn]]
+    set top_row [concat $top_half [fingers XMpairmirror] [mirror $top_half]]
+
+    set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
+    set out_p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
+    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef} {
+        lappend out_p_middle {*}[fingers $name]
+    }
+    set out_p_row [concat $out_p_half $out_p_middle [mirror $out_p_half]]
+
+    set fold_half [concat [list [dummy XMbranchp]] [fingers XMbranchp] [fingers XMcmtopp] [fingers XMcmslowp] \
+        [list [dummy XMpcascodep]] [alternate XMpcascodep XMpcascoden]]
+    set fold_row [concat $fold_half [mirror $fold_half]]
+
+    set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRcmdegenp]]
+    set resistor_row [concat $resistor_half [mirror $resistor_half]]
+
+    # MIM units, left and right of the devices
+    set cap_rows {
+        {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}
+        {XCcompp1 XCcompp2} {XCcompn1 XCcompn2}
+        {XCslow1 XCslow2} {XCslowlow1 XCslowlow2}
+        {XCslow3 XCslow4} {XCslowlow3 XCslowlow4}
+        {XCslow5 XCslow6} {XCslowlow5 XCslowlow6}
+        {XCslow7 XCslow8} {XCslowlow7 XCslowlow8}
+    }
+
+    # DRAWING
     set unit 0
+    set made {}
     set tracks {}
     set resistors {}
     set wells {}
@@ -470,8 +577,8 @@ if {[catch {
 
     set cap_edge [expr {$half_width + 2.0}]
     set y 0.0
-    foreach cap $cap_rows {
-        set y [cap_row {*}$cap $y]
+    foreach {left right} $cap_rows {
+        set y [cap_row $left $right $y]
     }
     spines
 
