@@ -68,15 +68,22 @@ proc item_height {item} {
 proc draw_mos {type item x ybase} {
     lassign $item kind w l nf inner gate outer
     set xc [expr {$x + [mos_width $l $nf] / 2.0}]
+    set options [list w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
     if {$type eq "n"} {
-        place sg13_lv_nmos $x [expr {$ybase - 0.37}] w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0
+        place sg13_lv_nmos $x [expr {$ybase - 0.37}] {*}$options
     } else {
-        place sg13_lv_pmos [expr {$x - 0.31}] [expr {$ybase - 0.37}] w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0
+        place sg13_lv_pmos [expr {$x - 0.31}] [expr {$ybase - 0.37}] {*}$options
     }
+
+    # Each diffusion column rises on metal1 and steps up to metal2 above the fingers. Metal2 over
+    # the whole column would double the drain to source coupling of the fingers.
     set pins {}
+    set yvia [expr {$ybase + $w + 0.35}]
     for {set column 0} {$column <= $nf} {incr column} {
         set xcol [expr {$xc + ($column - $nf / 2.0) * ($l + 0.38)}]
-        lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$ybase + $w - 0.1}]]
+        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + $w - 0.2}] [expr {$xcol + 0.15}] [expr {$yvia + 0.2}]
+        pad via1 $xcol $yvia 0.1
+        lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$yvia - 0.15}]]
     }
 
     # gate via below the strip
@@ -135,12 +142,21 @@ proc spine_width {net} {
     return 0.4
 }
 
-proc by_order {a b} {expr {[lsearch $::order $a] - [lsearch $::order $b]}}
+# Nets that must stay light take the tracks next to the devices, and the supplies the far ones
+proc rank {net} {
+    set index [lsearch $::near $net]
+    if {$index < 0} {set index [expr {100 + [lsearch $::order $net]}]}
+    return $index
+}
 
-# Stacks one channel's tracks upward from y, returns {top {net y ...}}
-proc channel {nets y} {
+proc by_rank {a b} {expr {[rank $a] - [rank $b]}}
+
+# Stacks one channel's tracks upward from y, nearest the devices first, returns {top {net y ...}}
+proc channel {nets y side} {
     set tracks {}
-    foreach net [lsort -unique -command by_order $nets] {
+    set nets [lsort -unique -command by_rank $nets]
+    if {$side eq "lower"} {set nets [lreverse $nets]}
+    foreach net $nets {
         set h [track_width $net]
         dict set tracks $net [expr {$y + 0.3 + $h / 2.0}]
         set y [expr {$y + 0.3 + $h}]
@@ -169,13 +185,16 @@ proc rail {type x1 x2 y} {
 # A row, from y up: tap strip (device rows only), gate channel, the items centred on x = 0, and the
 # diffusion channel. Gates and the lower terminals go down, diffusion and upper terminals go up.
 # Returns the top of the row.
-proc row {type items y} {
+proc row_width {items} {
     set total -0.4
+    foreach item $items {set total [expr {$total + [item_width $item] + 0.4}]}
+    return $total
+}
+
+proc row {type items y} {
+    set total [row_width $items]
     set height 0.0
-    foreach item $items {
-        set total [expr {$total + [item_width $item] + 0.4}]
-        set height [expr {max($height, [item_height $item])}]
-    }
+    foreach item $items {set height [expr {max($height, [item_height $item])}]}
     set rail_net [dict get {n vss p vdd r {}} $type]
     if {$rail_net ne ""} {
         rail $type [expr {-$total / 2.0 - 1.0}] [expr {$total / 2.0 + 1.0}] $y
@@ -197,7 +216,7 @@ proc row {type items y} {
         }
     }
     set lower [lsearch -all -inline -not -exact $lower $rail_net]
-    lassign [channel $lower $y] y lower_tracks
+    lassign [channel $lower $y lower] y lower_tracks
     set ybase [expr {$y + 0.9}]
 
     set pins {}
@@ -215,7 +234,7 @@ proc row {type items y} {
     foreach pin $pins {
         if {[lindex $pin 1] eq "top"} {lappend upper [lindex $pin 0]}
     }
-    lassign [channel $upper [expr {$ybase + $height + 0.3}]] ytop upper_tracks
+    lassign [channel $upper [expr {$ybase + $height + 0.6}] upper] ytop upper_tracks
     if {$type eq "p"} {lappend ::wells $ytop}
 
     # stubs from the pins to their tracks
@@ -395,6 +414,7 @@ set order {
     quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
     inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_n lower_n outn
 }
+set near {fold_p fold_n drive_p drive_n lower_p lower_n comp_p comp_n tail sink_p sink_n inp inn outp outn}
 set sides {}
 foreach {left right} {outp outn lower_p lower_n comp_p comp_n drive_p drive_n sink_p sink_n fold_p fold_n
                       ref_tailp ref_tailn sense_tailp sense_tailn sensep sensen inp inn} {
@@ -529,27 +549,27 @@ if {[catch {
     set top_row [concat $top_half [fingers XMpairmirror] [mirror $top_half]]
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
-    set out_p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
+    set p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
     foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef} {
-        lappend out_p_middle {*}[fingers $name]
+        lappend p_middle {*}[fingers $name]
     }
-    set out_p_row [concat $out_p_half $out_p_middle [mirror $out_p_half]]
+    set out_p_row [concat $out_p_half [mirror $out_p_half]]
 
     set fold_half [concat [list [dummy XMbranchp]] [fingers XMbranchp] [fingers XMcmtopp] [fingers XMcmslowp] \
         [list [dummy XMpcascodep]] [alternate XMpcascodep XMpcascoden]]
-    set fold_row [concat $fold_half [mirror $fold_half]]
+    set fold_row [concat $fold_half $p_middle [mirror $fold_half]]
 
     set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRcmdegenp]]
     set resistor_row [concat $resistor_half [mirror $resistor_half]]
 
     # MIM units, left and right of the devices
     set cap_rows {
-        {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}
-        {XCcompp1 XCcompp2} {XCcompn1 XCcompn2}
         {XCslow1 XCslow2} {XCslowlow1 XCslowlow2}
         {XCslow3 XCslow4} {XCslowlow3 XCslowlow4}
         {XCslow5 XCslow6} {XCslowlow5 XCslowlow6}
         {XCslow7 XCslow8} {XCslowlow7 XCslowlow8}
+        {XCcompp1 XCcompp2} {XCcompn1 XCcompn2}
+        {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}
     }
 
     # DRAWING
@@ -569,9 +589,15 @@ if {[catch {
         set y [row $type $items $y]
     }
     set y [expr {$y + 1.5}]
-    foreach {type items} [list p $top_row p $out_p_row p $fold_row] {
+    foreach {type items} [list p $top_row p $fold_row p $out_p_row] {
         set y [row $type $items $y]
     }
+
+    # the 20 um output fingers need a tie above them as well
+    set edge [expr {[row_width $out_p_row] / 2.0 + 1.0}]
+    rail p -$edge $edge $y
+    lappend wells [expr {-$edge - 0.5}] [expr {$y - 0.5}] [expr {$edge + 0.5}] [expr {$y + 1.5}]
+    set y [expr {$y + 1.6}]
     set y [row r $resistor_row [expr {$y + 1.5}]]
     foreach {x1 y1 x2 y2} $wells {rect nwell $x1 $y1 $x2 $y2}
 
