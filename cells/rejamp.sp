@@ -12,16 +12,19 @@ XMncascoderef ncascode_bias ncascode_bias vss vss sg13_lv_nmos w=0.5u l=0.3u ng=
 * INPUT PAIR
 * The pair is not degenerated. Its 10 MHz product sits far below the limit, and a
 * degeneration resistor was the largest noise source of the pair.
-XMtailp tail ibias1 vss vss sg13_lv_nmos w=168u l=1u ng=21 $ 420 uA at tt, 355 uA at ss cold where it leaves saturation
-XMtailn tail ibias1 vss vss sg13_lv_nmos w=168u l=1u ng=21 $ 420 uA
+XMtailp tail ibias1 vss vss sg13_lv_nmos w=192u l=1u ng=24 $ 460 uA at tt, 405 uA at ss cold where it leaves saturation
+XMtailn tail ibias1 vss vss sg13_lv_nmos w=192u l=1u ng=24 $ 460 uA, a sixth of it for the replica
 XMinp fold_p inp tail vss sg13_lv_nmos w=200u l=0.5u ng=20 $ 2 uA/um, 7 mS for low noise
 XMinn fold_n inn tail vss sg13_lv_nmos w=200u l=0.5u ng=20 $ 2 uA/um
 
-* The top current follows a 1/20 replica of the pair. Input and output share their DC level
+* The top current follows a 1/5 replica of the pair. Input and output share their DC level
 * through Rdc, so with a fixed top current the pair turns off, the folds fill, and the outputs latch at vss.
-XMreplicap pair_mirror inp tail vss sg13_lv_nmos w=10u l=0.5u ng=1 $ 1/20 of the pair
-XMreplican pair_mirror inn tail vss sg13_lv_nmos w=10u l=0.5u ng=1 $ 1/20 of the pair
-XMpairmirror pair_mirror pair_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ 2 uA/um, keeps the replica out of triode at ss cold
+* pair_mirror carries every top gate, and at 1/20 it followed a pair turning on from a low input
+* common mode about 0.1 us late. The folds starved meanwhile, and the outputs swung rail to rail
+* at start-up until cm_slow arrived, so the replica takes a fifth of the pair current.
+XMreplicap pair_mirror inp tail vss sg13_lv_nmos w=40u l=0.5u ng=4 $ 1/5 of the pair
+XMreplican pair_mirror inn tail vss sg13_lv_nmos w=40u l=0.5u ng=4 $ 1/5 of the pair
+XMpairmirror pair_mirror pair_mirror vdd vdd sg13_lv_pmos w=80u l=1u ng=8 $ 2 uA/um, keeps the replica out of triode at ss cold
 
 * FOLDED CASCODE
 XMtopp fold_p pair_mirror vdd vdd sg13_lv_pmos w=230u l=1u ng=23 $ 0.98 of the pair current at tt, 0.89 at ss cold
