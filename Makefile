@@ -31,7 +31,7 @@ results: $(BENCHES:%=$(TT)/%.log)
 # A failed or clamped run leaves no GDS behind, so signoff never judges a stale drawing.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/rejamp.tcl
+$(LAYOUT): layout/rejamp.tcl cells/rejamp.sp
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rejamp.tcl < /dev/null > $(@D)/rejamp.log 2>&1 \
 		|| { tail -n 20 $(@D)/rejamp.log; rm -f $@; exit 1; }
