@@ -75,8 +75,8 @@ proc draw_mos {type item x ybase} {
         place sg13_lv_pmos [expr {$x - 0.31}] [expr {$ybase - 0.37}] {*}$options
     }
 
-    # Each diffusion column rises on metal1 and steps up to metal2 above the fingers. Metal2 over
-    # the whole column would double the drain to source coupling of the fingers.
+    # Each diffusion column rises on metal1 and steps up to metal2 above the fingers, because metal2
+    # along the whole column adds to the drain to source coupling of the fingers.
     set pins {}
     set yvia [expr {$ybase + $w + 0.35}]
     for {set column 0} {$column <= $nf} {incr column} {
@@ -326,7 +326,7 @@ proc cap_row {left right y} {
 }
 
 # SPINES
-# Each net has one metal4 spine in the central band, and each of its tracks runs to it and meets it with via3.
+# Each net has one metal4 spine in the central band. Its tracks meet it with via3 and its cap straps with via4.
 proc spine_positions {} {
     set x [expr {-$::band_width / 2.0}]
     foreach net $::order {
