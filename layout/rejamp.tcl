@@ -77,13 +77,14 @@ proc draw_mos {type item x ybase} {
 
     # Each diffusion column rises on metal1 and steps up to metal2 above the fingers, because metal2
     # along the whole column adds to the drain to source coupling of the fingers.
+    # Two cuts a column share the current of the output fingers.
     set pins {}
-    set yvia [expr {$ybase + $w + 0.35}]
+    set yvia [expr {$ybase + $w + 0.25}]
     for {set column 0} {$column <= $nf} {incr column} {
         set xcol [expr {$xc + ($column - $nf / 2.0) * ($l + 0.38)}]
-        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + $w - 0.2}] [expr {$xcol + 0.15}] [expr {$yvia + 0.2}]
-        pad via1 $xcol $yvia 0.1
-        lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$yvia - 0.15}]]
+        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + $w - 0.2}] [expr {$xcol + 0.15}] [expr {$yvia + 0.72}]
+        rect via1 [expr {$xcol - 0.1}] $yvia [expr {$xcol + 0.1}] [expr {$yvia + 0.62}]
+        lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$yvia - 0.05}]]
     }
 
     # gate via below the strip
@@ -234,7 +235,7 @@ proc row {type items y} {
     foreach pin $pins {
         if {[lindex $pin 1] eq "top"} {lappend upper [lindex $pin 0]}
     }
-    lassign [channel $upper [expr {$ybase + $height + 0.6}] upper] ytop upper_tracks
+    lassign [channel $upper [expr {$ybase + $height + 1.0}] upper] ytop upper_tracks
     if {$type eq "p"} {lappend ::wells $ytop}
 
     # stubs from the pins to their tracks
