@@ -51,6 +51,12 @@ clean:
 	rm -rf build
 
 # DATASHEET CURVES
-# Draws doc/response.png and doc/step.png from the typical runs; needs matplotlib.
-plots: results
+# Draws doc/response.png and doc/step.png from the typical runs (needs matplotlib), and
+# doc/rejamp_layout.png from the drawn core (needs KLayout's Python module).
+PYTHON_EXE ?= python3
+
+plots: results doc/rejamp_layout.png
 	python3 scripts/plots.py
+
+doc/rejamp_layout.png: $(LAYOUT) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py --gds $< --png $@

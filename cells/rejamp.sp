@@ -119,14 +119,4 @@ XCslowlow6 cm_slow vss cap_cmim w=28.82u l=28.82u
 XCslowlow7 cm_slow vss cap_cmim w=28.82u l=28.82u
 XCslowlow8 cm_slow vss cap_cmim w=28.82u l=28.82u
 
-* WIRE LOAD ESTIMATES
-Cwirefoldp fold_p vss 20f
-Cwirefoldn fold_n vss 20f
-Cwiredrivep drive_p vss 20f
-Cwiredriven drive_n vss 20f
-Cwireoutp outp vss 50f
-Cwireoutn outn vss 50f
-Cwiretail tail vss 20f
-Cwireslow cm_slow vss 10f
-
 .ends rejamp
