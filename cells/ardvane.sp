@@ -70,8 +70,9 @@ XRfbn cfbn vg_rejn vss rsil w=4u l=0.5u b=0
 
 * LOW-RANGE BANKS
 * Each unit switches at its quiet end. An off unit's plate is held through a long device
-* that sel_b turns on, to the node that its switch serves or, for the twin-T units whose
-* switch sits at 0 V, to the unit's own far plate. Nothing is held from vcm, so no hold
+* that sel_b turns on, to the node that its switch serves or, for the twin-T, Cin and Cx
+* units, to the unit's own far plate. A Cin or Cx unit held to the summing node would add
+* its plate to the slow common-mode path through Rdc. Nothing is held from vcm, so no hold
 * loads the divider or charges a bank at start-up, and an off switch at a 0 V node never
 * sees a negative terminal.
 XCtiabp outn ctia_plate_p cap_cmim w=313.0u l=313.0u    $ 147 pF, set from the low-range sweep
@@ -90,17 +91,17 @@ XMcfbhn cfb_plate_n sel_b vg_rejn vss sg13_lv_nmos w=0.15u l=5u
 
 XCinbp cinp cin_plate_p cap_cmim w=126.5u l=126.5u  $ 24 pF
 XMcinsp sump sel cin_plate_p vss sg13_lv_nmos w=240u l=0.3u ng=24        $ L 0.3 keeps the summing node light
-XMcinhp cin_plate_p sel_b sump vss sg13_lv_nmos w=0.15u l=5u
+XMcinhp cin_plate_p sel_b cinp vss sg13_lv_nmos w=0.15u l=5u
 XCinbn cinn cin_plate_n cap_cmim w=126.5u l=126.5u
 XMcinsn sumn sel cin_plate_n vss sg13_lv_nmos w=240u l=0.3u ng=24
-XMcinhn cin_plate_n sel_b sumn vss sg13_lv_nmos w=0.15u l=5u
+XMcinhn cin_plate_n sel_b cinn vss sg13_lv_nmos w=0.15u l=5u
 
 XCxbp xp cx_plate_p cap_cmim w=51u l=51u            $ 3.9 pF
 XMcxsp sump sel cx_plate_p vss sg13_lv_nmos w=200u l=0.3u ng=20          $ 30 Ohm at ss hot
-XMcxhp cx_plate_p sel_b sump vss sg13_lv_nmos w=0.15u l=5u
+XMcxhp cx_plate_p sel_b xp vss sg13_lv_nmos w=0.15u l=5u
 XCxbn xn cx_plate_n cap_cmim w=51u l=51u
 XMcxsn sumn sel cx_plate_n vss sg13_lv_nmos w=200u l=0.3u ng=20
-XMcxhn cx_plate_n sel_b sumn vss sg13_lv_nmos w=0.15u l=5u
+XMcxhn cx_plate_n sel_b xn vss sg13_lv_nmos w=0.15u l=5u
 
 XCt1bp rfbn crc1_plate_p cap_cmim w=118.3u l=118.3u $ 21 pF
 XMct1sp crcp sel crc1_plate_p vss sg13_lv_nmos w=160u l=0.13u ng=16     $ 5 Ohm at ss hot

@@ -203,6 +203,16 @@ Filter
   twin-T plate is now held to its own unit's far plate, which sits at VCM, so it needs no
   charge at start-up and vcm carries no DC load. Start-up at tt fell from 4.5 to 3.8 us.
 
+- **Slow summing nodes after a late reference.** With iref arriving 3 us after vdd, the
+  unbiased rejamp outputs fall to 0 V and pull the summing nodes to about 0.31 V through Rdc.
+  Once biased, the outputs return in 0.5 us but the summing nodes crept back at about 5 mV/us,
+  and on the extracted core at ff_cold_lowrc sump still sat 53 mV below VCM at the end of the
+  12 us run. The off Cin and Cx bank plates were held to the summing node, so Rdc charged
+  24 pF and 3.9 pF more through holds of 140 kOhm and more. Those plates are now held to
+  their own far plate (cinp, xp), which leaves the signal path unchanged because each plate
+  already sits on its far plate through the unit. The late start took 4.5 us at ff_cold_lowrc
+  and 6.3 us at ff_cold_highrc on the extracted core.
+
 - **TIA common-mode loop unstable in the filter (-2 degrees at tt).** Chf was fully
   differential, so the input common-mode node carried only Cfb, and the output common mode
   reached the inputs through CTIA with a feedback factor near 0.4. Through the tail that
