@@ -21,8 +21,8 @@ Xtia vg_tiap vg_tian tia_outp tia_outn outp outn vcm itia1 itia2 sel sel_b vdd_t
 
 XRtiap outn vg_tiap vss rppd w=2u l=3.645u b=0      $ 506 Ohm with contacts, gain centred
 XRtian outp vg_tian vss rppd w=2u l=3.645u b=0
-XCtiap outn ctp cap_cmim w=171.1u l=171.1u              $ 43.9 pF, centres the -3 dB point in its window
-XCtian outp ctn cap_cmim w=171.1u l=171.1u
+XCtiap outn ctp cap_cmim w=170.7u l=170.7u              $ 43.7 pF, centres the -3 dB point between ff_cold_highrc and ss_cold_lowrc
+XCtian outp ctn cap_cmim w=170.7u l=170.7u
 XRzp ctp vg_tiap vss rsil w=2u l=2u b=0             $ 10 Ohm, damps the output zero
 XRzn ctn vg_tian vss rsil w=2u l=2u b=0
 
@@ -70,9 +70,9 @@ XRfbn cfbn vg_rejn vss rsil w=4u l=0.5u b=0
 
 * LOW-RANGE BANKS
 * Each unit switches at its quiet end. An off unit's plate is held through a long device
-* that sel_b turns on, to the node that its switch serves or, for the twin-T, Cin and Cx
-* units, to the unit's own far plate. A Cin or Cx unit held to the summing node would add
-* its plate to the slow common-mode path through Rdc. Nothing is held from vcm, so no hold
+* that sel_b turns on, to the node that its switch serves or, for the twin-T and Cin units,
+* to the unit's own far plate. A Cin unit held to the summing node would hang its 24 pF on
+* the slow common-mode path through Rdc. Nothing is held from vcm, so no hold
 * loads the divider or charges a bank at start-up, and an off switch at a 0 V node never
 * sees a negative terminal.
 XCtiabp outn ctia_plate_p cap_cmim w=313.0u l=313.0u    $ 147 pF, set from the low-range sweep
@@ -98,10 +98,10 @@ XMcinhn cin_plate_n sel_b cinn vss sg13_lv_nmos w=0.15u l=5u
 
 XCxbp xp cx_plate_p cap_cmim w=51u l=51u            $ 3.9 pF
 XMcxsp sump sel cx_plate_p vss sg13_lv_nmos w=200u l=0.3u ng=20          $ 30 Ohm at ss hot
-XMcxhp cx_plate_p sel_b xp vss sg13_lv_nmos w=0.15u l=5u
+XMcxhp cx_plate_p sel_b sump vss sg13_lv_nmos w=0.15u l=5u
 XCxbn xn cx_plate_n cap_cmim w=51u l=51u
 XMcxsn sumn sel cx_plate_n vss sg13_lv_nmos w=200u l=0.3u ng=20
-XMcxhn cx_plate_n sel_b xn vss sg13_lv_nmos w=0.15u l=5u
+XMcxhn cx_plate_n sel_b sumn vss sg13_lv_nmos w=0.15u l=5u
 
 XCt1bp rfbn crc1_plate_p cap_cmim w=118.3u l=118.3u $ 21 pF
 XMct1sp crcp sel crc1_plate_p vss sg13_lv_nmos w=160u l=0.13u ng=16     $ 5 Ohm at ss hot

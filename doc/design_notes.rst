@@ -207,11 +207,17 @@ Filter
   unbiased rejamp outputs fall to 0 V and pull the summing nodes to about 0.31 V through Rdc.
   Once biased, the outputs return in 0.5 us but the summing nodes crept back at about 5 mV/us,
   and on the extracted core at ff_cold_lowrc sump still sat 53 mV below VCM at the end of the
-  12 us run. The off Cin and Cx bank plates were held to the summing node, so Rdc charged
-  24 pF and 3.9 pF more through holds of 140 kOhm and more. Those plates are now held to
-  their own far plate (cinp, xp), which leaves the signal path unchanged because each plate
-  already sits on its far plate through the unit. The late start took 4.5 us at ff_cold_lowrc
-  and 6.3 us at ff_cold_highrc on the extracted core.
+  12 us run. The off Cin bank plates were held to the summing node, so Rdc charged 24 pF
+  more through holds of 140 kOhm and more. Those plates are now held to their own far plate
+  (cinp), and the late start takes 5.1 us at ff_cold_lowrc and 6.7 us at ff_cold_highrc on
+  the extracted core. Holding the Cx bank plates to xp as well removed the hold's 140 to
+  450 kOhm from across Cx, which lowered every band edge by 1.2 to 1.5 %, so the Cx plates
+  stay on the summing node, where their 3.9 pF matter little.
+- **Band edge on the limit at ff_cold_highrc.** With the extracted core the 10 MHz band edge
+  read 8.000 MHz at ff_cold_highrc against the specification's 8 MHz, and 12.77 MHz at
+  ss_cold_lowrc against 13. The two corners span 1.59 of the window's 1.625, so CTIA went from
+  43.9 to 43.7 pF, which leaves about 1 % at each end (8.08 and 12.87 MHz in an ac run at
+  both corners).
 
 - **TIA common-mode loop unstable in the filter (-2 degrees at tt).** Chf was fully
   differential, so the input common-mode node carried only Cfb, and the output common mode
