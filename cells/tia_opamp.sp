@@ -62,6 +62,20 @@ XMCD cmfb_mirror cmfb_mirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ; 60 uA at tt
 XMCR1 stage1n vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2
 XMCR2 stage1p vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2
 
+* INPUT COMMON-MODE LIFT
+* The inputs take their DC level from the outputs through RTIA, so after power-up a low input
+* common mode starves the pair and the first stage balances with the outputs low, while the
+* input node (about 620 pF a side) creeps up for microseconds. A small pair compares the inputs
+* with vcm and, while both sit well below it, mirrors its tail into both inputs. A device
+* steering the main tail cannot do this at ss cold, where the tail keeps only about 0.13 V.
+XMDT detect_tail ibias1 vss vss sg13_lv_nmos w=20u l=2u ng=2 ; 20 uA, a copy of XMB1
+XMDB1 vdd inp detect_tail vss sg13_lv_nmos w=40u l=1u ng=4
+XMDB2 vdd inn detect_tail vss sg13_lv_nmos w=40u l=1u ng=4
+XMDA lift_gate vcm detect_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 ; a fortieth of the XMDB width, so the lift leaves 0.9 to 1.6 uA a side at VCM
+XMLD lift_gate lift_gate vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMLU1 inp lift_gate vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15 ; 130 to 300 uA a side after the ramp, twice that kept the rejamp cycling below 0.9 V on the slow ramp
+XMLU2 inn lift_gate vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+
 * WIRE LOADS
 Cwire_stage1n stage1n vss 20f ; estimated wire load
 Cwire_stage1p stage1p vss 20f ; estimated wire load
@@ -72,5 +86,7 @@ Cwire_pair_n pair_n vss 15f ; estimated wire load
 Cwire_pair_p pair_p vss 15f ; estimated wire load
 Cwire_sense sense vss 5f ; estimated wire load
 Cwire_cmfb_mirror cmfb_mirror vss 10f ; estimated wire load
+Cwire_detect_tail detect_tail vss 5f ; estimated wire load
+Cwire_lift_gate lift_gate vss 10f ; estimated wire load
 
 .ends tia_opamp
