@@ -102,6 +102,26 @@ TIA op-amp
   output common mode within 31 mV of VCM at every corner.
 - **Mirror length mismatch.** Loads at L 0.5 um with XMCD left at L 1 um collapsed the tail.
   XMCD and the cascode bias device now take the loads' length.
+- **Slow start-up at ss cold, a tail device tried first.** After the supply ramp the inputs,
+  which take their DC level from the outputs through RTIA, sit near 0.26 V and the pair is
+  starved. An NMOS on the tail with its gate at vcm and its drains split between stage1n and
+  stage1p (L 0.13 um, 2 x 10 to 2 x 200 um) cut start-up at ss_cold_highrc only from 6.37 to
+  about 3.5 us, and the widest drew 4 uA at VCM there. At ss cold the tail sits only 0.13 V
+  above ground, so a device that takes the tail when the inputs fall already shares it at VCM,
+  and with the short-channel threshold it carried at most 290 uA, with the tail collapsed. The
+  CMFB loads also follow the output common mode through the sense device, so the outputs led
+  the inputs by only 25 to 60 mV.
+- **Input common-mode lift.** A detector pair (XMDB1 and XMDB2 on the inputs against XMDA on
+  vcm, 20 uA from ibias1) mirrors its vcm side 1:15 into both inputs. It gives 130 to 300 uA a
+  side after the ramp and 0.9 to 1.6 uA at VCM, and stays within 10 % of that under the im3
+  tones, the blocker and the step. Start-up at ss_cold_highrc falls from 6.37 to 3.08 us. At
+  tt the input noise stays at 166.5 nA and every loop margin moves by less than 0.02 degrees.
+- **A stronger lift kept the rejamp cycling below the supply range.** With XMDA at 4 um
+  (2.5 to 4 uA a side at VCM) start-up at ss_cold_highrc took 2.58 us, but on the 100 us ramp
+  the rejamp outputs crossed rail to rail 16 times (20 at ss_cold_lowrc) while vdd passed 0.81
+  to 0.89 V, where they had crossed once. We read it as the lift raising the TIA inputs while
+  the rejamp sat near its low rail, with Cin carrying that rise to its summing nodes. XMDA at
+  2 um leaves the slow-ramp count where it was at every corner.
 
 Rejection amplifier
 -------------------
@@ -208,11 +228,12 @@ Filter
   reached the inputs through CTIA with a feedback factor near 0.4. Through the tail that
   path opposes the CMFB. Half of Chf now goes to ground (125 pF across plus 250 pF from each
   side), which keeps the differential load and gives the common-mode loop 66 degrees.
-- **Start-up at ss_cold_highrc now waits for the TIA (open).** With the rejamp quiet, start-up
+- **Start-up at ss_cold_highrc waited for the TIA.** With the rejamp quiet, start-up
   at ss_cold_highrc went from 4.93 to 6.37 us against the 5 us row (ss_cold_lowrc from 3.37 to
   4.11 us). After the 1 us ramp the TIA outputs sit near 0.26 V and its tail near 0 V. At
   3 us the loads (122 uA a side) match the collapsed pair (90 uA of 940) plus the CMFB
   reference sink (32 uA), so the CMFB holds a near balance, and the common mode creeps to VCM
   only as fast as RTIA charges the input node (about 620 pF a side) from a 6 to 16 mV
   difference. The rejamp's swings had been pushing that node up through Cfb. With the
-  reference 3 us late the same corner starts in 1.0 us. The fix belongs in tia_opamp.
+  reference 3 us late the same corner starts in 1.0 us. The TIA now lifts its own input common
+  mode (see the TIA op-amp notes), and start-up at ss_cold_highrc takes 3.08 us.
