@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design by engineers who had no part in it. They worked
 concrete cases by hand at the worst corners and reported the faults that they could show.
 A second reading of the plan later added two cases on the bias and on start-up (rows 12
-and 13). Each serious case is covered by a bench row or a test in this repository.
+and 13). Once the first cut met every row on the schematic, its netlists and waveforms were
+read again, and the plan for the drawn core and the model was reviewed by an engineer who
+had no part in it (rows 14 to 19). Each serious case is covered by a bench row, a check or a
+test in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +101,57 @@ and 13). Each serious case is covered by a bench row or a test in this repositor
        sit within 50 mV of VCM, for a 1 us ramp, a 100 us ramp and a reference that arrives
        3 us late; anything else fails the run.
      - Row ``startup`` (startup bench); ``tests/test_benches.py`` fails a latched rejamp.
+   * - 14
+     - rejamp starts through a common-mode limit cycle. On the 1 us supply ramp its outputs
+       swing rail to rail together 2 times at ff_cold_lowrc and 8 times at ss_cold_highrc,
+       with supply peaks of 10.6 mA, and they cycle while a 100 us ramp passes 0.8 to
+       0.96 V. Rdc returns the output common mode to the input pair, a positive path that
+       the replica top current cancels only in small signal.
+     - serious
+     - The replica that sets the top current takes a fifth of the pair current instead of a
+       twentieth, so the top current follows the pair when it turns on from a low input
+       common mode. The TIA then showed the same path through RTIA (6.4 us at
+       ss_cold_highrc), and a detector pair on its inputs now lifts their common mode after
+       power-up.
+     - Row ``startup_excursions`` (startup bench, three runs) holds the count of rail-to-rail
+       excursions at zero at every corner, on the extracted core; ``tests/test_benches.py``
+       checks the count on waveforms with a known answer.
+   * - 15
+     - rejamp's capacitors could not be drawn as written: the kit's Magic generator draws
+       cap_cmim at most 30 um a side and the DRC deck allows 5625 um2 a device, which Csplit,
+       Ccomp and Cslow broke.
+     - serious
+     - Every rejamp capacitor is written and drawn as repeated equal units of at most 30 um a
+       side, and the corners were run again. ``layout/rejamp.tcl`` stops on any message that
+       clamps a size.
+     - DRC and LVS of ``signoff/rejamp.toml``.
+   * - 16
+     - One tie ring around rejamp breaks the latch-up rules, since inner diffusion lies more
+       than 20 um from a tie.
+     - serious
+     - A ptap strip on vss along every NMOS row and an ntap strip on vdd along every PMOS row,
+       all on the one vss and vdd nets.
+     - DRC of ``signoff/rejamp.toml``, whose deck runs LU.a and LU.b.
+   * - 17
+     - A macromodel with one output resistance cannot match the 50 MHz transimpedance, because
+       the rejection branch magnifies an error in the amplifier's 50 MHz output impedance
+       about 2.7 times.
+     - serious
+     - Two-stage Miller models written from their elements, fitted with an output-impedance
+       run weighted over 20 to 100 MHz.
+     - Row ``model_agreement`` at every corner, with branch admittances printed. Not built
+       yet, listed in ``signoff/pending``.
+   * - 18
+     - The model's current limit is symmetric where the rejamp's first stage pushes about
+       412 uA and pulls only about 105 uA.
+     - minor
+     - Separate source and sink limits fitted from a large-signal run.
+     - A make target running the 5 mA, 50 MHz blocker on the transistors beside the model.
+       Not built yet, listed in ``signoff/pending``.
+   * - 19
+     - CI would run without the drawn layout, since signoff builds nothing, and its time was
+       underestimated for the extracted core.
+     - minor
+     - ``make test`` builds the layout before signoff, and the CI time is taken from the
+       clean-clone run on the extracted core.
+     - The clean-clone run of ``.ci/run``; the README lists the time of each part.
