@@ -253,3 +253,46 @@ Filter
   difference. The rejamp's swings had been pushing that node up through Cfb. With the
   reference 3 us late the same corner starts in 1.0 us. The TIA now lifts its own input common
   mode (see the TIA op-amp notes), and start-up at ss_cold_highrc takes 3.08 us.
+
+Drawn rejection amplifier
+-------------------------
+
+- **Generated devices drawn into the wrong cell.** Magic names a generated device cell by a
+  short hash of its parameters, and a device whose hash collides is drawn into the cell
+  already made (w 2 nf 1 and w 6 nf 2 overlapped). ``layout/rejamp.tcl`` predicts each cell
+  name, steers a collision off with a parameter that no generator reads, and checks the name
+  that it gets.
+- **DRC passed on empty devices.** Two procedures of the script took the names of Magic
+  commands, so every device cell came out empty. DRC passed, and only LVS saw no devices. The
+  procedures were renamed, and the script now stops when a generator draws nothing.
+- **Magic exits 0 after a script error.** The script body runs under a catch that exits 1,
+  and ``make layout`` removes the GDS on any failure, so signoff never judges a stale
+  drawing. A 31 um capacitor unit made ``make layout`` stop with no GDS.
+- **Short resistor bars.** Tcl integer division drew Rhold as 20 bars of 9 um, 180 um in all,
+  where the schematic has 190 um. The bar length is now divided in floating point.
+- **Resistors without EXTBlock.** Magic writes rppd without EXTBlock (111/0), so the kit's LVS
+  saw no resistor. The script adds the blocks to the written GDS, as wide as the salicide
+  block and 0.61 um past each end of the bar. An EXTBlock as narrow as the implant read as
+  W 0.48 um, and bars of 11.875 um broke the enclosure rule at their ends, so Rhold is drawn
+  as 20 bars of 9.5 um.
+- **Latch-up distance in the output PMOS row.** With 12 tracks in its upper channel, the
+  middle of each 20 um output finger lay more than 20 um from both tie strips (LU.a). That
+  row now holds only the output fingers, with a second ntap strip above it.
+- **Fold nodes too heavy.** Metal2 along every diffusion column gave the fold nodes 160 to
+  186 fF. The columns now stay on metal1 up to the top of the fingers, and the nets that must
+  stay light take the tracks next to the devices, which brought the folds to 114 to 128 fF.
+  The drawn wiring costs about 4 degrees of open-loop phase at the unity-gain crossing.
+
+Benches
+-------
+
+- **Operating points by transient fallback.** The Schmitt trigger of range_driver is
+  bistable, so the first Newton pass landed between its branches, gmin and source stepping
+  failed, and ngspice took a transient operating point in seven of the eight benches. The
+  amplifiers at ss and -20 C also need a start within about 30 mV. ``benches/nodeset.inc``
+  gives the range driver its state by range and sets the bias, summing and amplifier nodes
+  from fits against vdd, and every ac, noise and loops run now solves in DC.
+- **The fallback linearised an unsettled point.** At ss_cold_highrc the transient solution
+  left the summing nodes 12 mV above their DC level, because Rdc with Cin and Cx had not
+  settled. Solved in DC, rej_cm_pm at ss_cold_highrc fell from 58.6 to 55.7 degrees and at
+  ss_cold_lowrc from 51.6 to 49.9 degrees, both still above 45.
