@@ -38,7 +38,7 @@ def response():
     impedance.set_ylabel("differential input impedance (Ohm)")
     impedance.set_xlabel("frequency (Hz)")
     impedance.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("Ardvane at tt, schematic (benches ac and ac_low)", fontsize=10)
+    figure.suptitle("Ardvane at tt, extracted rejamp core (benches ac and ac_low)", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "response.png", dpi=90)
 
@@ -52,7 +52,7 @@ def step():
     axis.set_ylabel("outp - outn (mV)")
     axis.legend()
     axis.grid(True, linewidth=0.3)
-    figure.suptitle("0.4 mA input step at tt, schematic (bench step)", fontsize=10)
+    figure.suptitle("0.4 mA input step at tt, extracted rejamp core (bench step)", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "step.png", dpi=90)
 
