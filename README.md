@@ -19,7 +19,7 @@ One side is drawn; the other mirrors it.
 ```
                      RTIA 506 Ohm
             +-----------/\/\/\-----------+
-            | CTIA 43.9 pF (+147 pF)  Rz |
+            | CTIA 43.7 pF (+147 pF)  Rz |
             +------||------------/\/\----+
             |                            |
  inp o--+---+------| tia_opamp |---------+------o outn
@@ -46,93 +46,166 @@ quiet end. Cin, Cx and the twin-T capacitors have banks too.
 
 ## Results
 
-The rows of the specification, over the six corners of `signoff/ardvane.toml` (the five
-locked ones and ss_cold_highrc), from `make test` (its `signoff run`) on a clean clone, on the
-schematic:
+Every row of the specification is met at the seven corners of `signoff/ardvane.toml` (the
+five locked ones, ss_cold_highrc and ff_cold_highrc) with the drawn rejamp core extracted
+from its layout; tia_opamp, bias and range_driver are simulated from their schematics. The
+only open row is the model's agreement, since no model exists yet. The figures come from
+`signoff run signoff/ardvane.toml` in the clean-clone run of `.ci/run` (`make test`); the
+schematic column is `signoff sim` of every bench with `--schematic` on the same code.
 
-| row | limit | worst | unit | where | status |
+| row | limit | worst, extracted core | where | worst, schematic | status |
 | --- | --- | --- | --- | --- | --- |
-| transimpedance at 1 MHz | 59 to 61 | 59.15 (60.84 highest) | dBOhm | ff_cold_lowrc | met |
-| bandwidth, 10 MHz range | 8 to 13 | 12.80 (8.21 lowest) | MHz | ss_cold_lowrc | met |
-| bandwidth, 20 mismatch samples | 8 to 13 | 9.87 to 10.31 | MHz | tt | met |
-| bandwidth, low range | 2 to 3.3 | 2.20 (3.00 highest) | MHz | ss_cold_highrc | met |
-| rejection at 50 MHz | at least 20 | 22.6 | dB | ss_hot_lowrc | met |
-| rejection at 50 MHz, 20 mismatch samples | at least 20 | 24.0 | dB | tt | met |
-| rejection at 12.5 MHz, low range | at least 20 | 23.4 | dB | ff_cold_lowrc | met |
-| input impedance, 40 to 200 MHz | at most 20 | 10.3 | Ohm | ss_hot_lowrc | met |
-| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 | 0.28 | uA | ss_cold_lowrc | met |
-| input noise, 10 kHz to 10 MHz, 27 C | at most 250 | 167 | nA | tt | met |
-| input noise, 10 kHz to 10 MHz, 85 C | at most 300 | 197 | nA | tt at 85 C | met |
-| power | at most 12 | 9.70 | mW | tt | met |
-| 1 MHz tone gain beside a 1 mA 50 MHz blocker | 59 to 61 | 60.03 | dBOhm | tt | met |
-| the same, every corner | 59 to 61 | 59.15 | dBOhm | ff_cold_lowrc | met |
-| TIA differential margin | at least 45 | 57.2 | deg | ss_hot_lowrc | met |
-| TIA common-mode margin | at least 45 | 47.1 | deg | ss_hot_lowrc | met |
-| rejamp differential margin | at least 45 | 55.4 | deg | ss_hot_lowrc | met |
-| rejamp common-mode margin | at least 45 | 51.6 | deg | ss_cold_lowrc | met |
-| worst low-range margin | at least 45 | 46.6 | deg | ss_cold_highrc | met |
-| step settling to 1 % | at most 250 | 86 | ns | ss_cold_highrc | met |
-| start-up | at most 5 | 4.93 | us | ss_cold_highrc | met |
-| model against transistors at 50 MHz | at most 1.5 | none | dB | | no model yet, listed in `signoff/pending` |
+| transimpedance at 1 MHz | 59 to 61 dBOhm | 59.15 (60.85 highest) | ff_cold_lowrc | 59.15 (60.85) | met |
+| bandwidth, 10 MHz range | 8 to 13 MHz | 8.08 (12.87 highest) | ff_cold_highrc | 8.09 (12.90) | met |
+| bandwidth, 20 mismatch samples | 8 to 13 MHz | 9.94 to 10.28 | tt | 9.94 to 10.30 | met |
+| bandwidth, low range | 2 to 3.3 MHz | 2.12 (3.00 highest) | ff_cold_highrc | 2.12 (3.01) | met |
+| rejection at 50 MHz | at least 20 dB | 22.2 | ss_hot_lowrc | 22.6 | met |
+| rejection at 50 MHz, 20 mismatch samples | at least 20 dB | 23.5 | tt | 23.9 | met |
+| rejection at 12.5 MHz, low range | at least 20 dB | 23.8 | ff_cold_lowrc | 23.2 | met |
+| input impedance, 40 to 200 MHz | at most 20 Ohm | 10.6 | ss_hot_lowrc | 10.3 | met |
+| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 uA | 0.26 | ff_cold_lowrc | 0.26 | met |
+| input noise, 10 kHz to 10 MHz, 27 C | at most 250 nA | 165 | tt | 165 | met |
+| input noise, 10 kHz to 10 MHz, 85 C | at most 300 nA | 196 | tt at 85 C | 196 | met |
+| power | at most 12 mW | 9.86 | tt | 9.86 | met |
+| 1 MHz tone gain beside a 1 mA 50 MHz blocker | 59 to 61 dBOhm | 60.03 | tt | 60.03 | met |
+| the same, every corner | 59 to 61 dBOhm | 59.15 | ff_cold_lowrc | 59.15 | met |
+| TIA differential margin | at least 45 deg | 57.4 | ss_hot_lowrc | 57.0 | met |
+| TIA common-mode margin | at least 45 deg | 47.0 | ss_hot_lowrc | 47.0 | met |
+| rejamp differential margin | at least 45 deg | 55.6 | ss_hot_lowrc | 55.4 | met |
+| rejamp common-mode margin | at least 45 deg | 60.5 | ss_cold_lowrc | 60.4 | met |
+| worst low-range margin | at least 45 deg | 46.6 | ss_cold_highrc | 46.5 | met |
+| step settling to 1 % | at most 250 ns | 95 | ff_cold_highrc | 96 | met |
+| start-up | at most 5 us | 3.08 | ss_cold_highrc | 3.09 | met |
+| rejamp rail-to-rail swings, 1 us ramp, 100 us ramp, late iref (own rows) | 0 | 0, 0, 0 | every corner | 0, 0, 0 | met |
+| model against transistors at 50 MHz | at most 1.5 dB | none | | | no model yet, listed in `signoff/pending` |
 
 The stretch rows (28 dB of rejection and 1 dB of compression, both on the model) wait for the
-model. The thinnest margins are the 10 MHz band edge at ss_cold_lowrc (12.80 MHz against
-13) and start-up at ss_cold_highrc (4.93 us against 5).
+model. The thinnest margins are the 10 MHz band edge (8.08 and 12.87 MHz against 8 and 13),
+the TIA common-mode margin at ss_hot_lowrc and the low-range margin at ss_cold_highrc.
 
-At the typical corner, from the same run (`make` runs the same benches at tt):
+At the typical corner, from the same run:
 
 | figure | value |
 | --- | --- |
 | transimpedance at 1 MHz | 60.03 dBOhm (59.08 in the low range, where 1 MHz sits near the band edge) |
-| bandwidth | 10.14 MHz, low range 2.46 MHz |
-| rejection | 24.3 dB at 50 MHz, 35.9 dB at 12.5 MHz in the low range |
-| blocker rejection in the function bench | 24.3 dB |
-| largest input impedance, 40 to 200 MHz | 8.2 Ohm at 62 MHz |
-| 10 MHz product | 0.10 uA, with 7.5 mV and 6.4 mV of differential swing at the inputs at 50 and 90 MHz |
-| input noise | 167 nA at 27 C, 197 nA at 85 C |
-| largest noise contributors | TIA loads 68 nA each, TIA pair 66 nA each, rejamp pair 35 nA each |
-| margins, 10 MHz range | TIA 59.6 deg at 17.6 MHz, TIA CM 61.1 deg at 24 MHz, rejamp 59.0 deg at 37 MHz, rejamp CM 64.9 deg at 9.7 MHz |
-| margins, low range | TIA 54.1 deg, TIA CM 78.3 deg, rejamp 107 deg, rejamp CM 53.2 deg |
-| unity-gain frequency into the real network | tia_opamp 243 MHz (89 MHz low range), rejamp 209 MHz (91 MHz low range) |
-| step settling to 1 % | 61 ns (396 ns in the low range), 0.06 % overshoot |
-| start-up | 2.91 us (1 us ramp), settled at the end of a 100 us ramp, 1.67 us after a late iref |
-| power | 9.70 mW: tia_opamp 5.05, rejamp 4.51, bias and range driver 0.14 |
-| output common mode | 0.568 V against VCM 0.556 V; rejamp inputs 0.556 V, outputs 0.546 V |
+| bandwidth | 10.21 MHz, low range 2.46 MHz |
+| rejection | 24.0 dB at 50 MHz, 35.2 dB at 12.5 MHz in the low range |
+| blocker rejection in the function bench | 24.0 dB |
+| largest input impedance, 40 to 200 MHz | 8.3 Ohm at 60 MHz |
+| 10 MHz product | 0.09 uA, with 7.8 mV and 6.5 mV of differential swing at the inputs at 50 and 90 MHz |
+| input noise | 165 nA at 27 C, 196 nA at 85 C |
+| largest noise contributors | TIA loads 68 nA each, TIA pair 66 nA each, Rin 25 nA each |
+| margins, 10 MHz range | TIA 59.8 deg at 17.5 MHz, TIA CM 61.0 deg at 24 MHz, rejamp 58.9 deg at 36 MHz, rejamp CM 70.5 deg at 9.8 MHz |
+| margins, low range | TIA 54.2 deg, TIA CM 78.1 deg, rejamp 108 deg, rejamp CM 58.0 deg |
+| unity-gain frequency into the real network | tia_opamp 244 MHz (89 MHz low range), rejamp 204 MHz (91 MHz low range) |
+| step settling to 1 % | 60 ns (394 ns in the low range), 0.12 % overshoot |
+| start-up | 2.43 us (1 us ramp), settled at the end of a 100 us ramp, 4.3 us after a late iref |
+| power | 9.86 mW: tia_opamp 5.08, rejamp 4.64, bias and range driver 0.14 |
+| output common mode | 0.569 V against VCM 0.556 V; rejamp inputs 0.547 V, outputs 0.546 V |
 
 ![Transimpedance and input impedance at tt](doc/response.png)
 
 ![0.4 mA step at tt](doc/step.png)
 
 The two curves are drawn by `scripts/plots.py` (`make plots`) from the typical runs that
-`make` leaves in `build/signoff`; they are generated files.
+`make` leaves in `build/signoff`, on the extracted core; they are generated files.
 
 Branch admittances per side at tt (conductance + j susceptance, mS), from the ac bench:
 
 | branch | 40 MHz | 50 MHz | 90 MHz | 200 MHz |
 | --- | --- | --- | --- | --- |
-| TIA | 104 - j53 | 97 - j54 | 74 - j55 | 43 - j43 |
-| Chf | 0.7 + j164 | 1.0 + j204 | 3.4 + j368 | 17 + j817 |
-| rejection path | 220 + j42 | 148 - j45 | 67 - j42 | 39 - j26 |
+| TIA | 103 - j52 | 97 - j53 | 74 - j54 | 43 - j42 |
+| Chf | 1.1 + j164 | 1.3 + j204 | 3.4 + j368 | 17 + j817 |
+| rejection path | 208 + j24 | 136 - j46 | 62 - j41 | 35 - j24 |
 
-The whole check ran in 4 min 11 s on 8 cores. Time spent in each bench group, summed over
-its runs:
+### Start-up
 
-| bench | runs | minutes |
+The first cut started through a common-mode limit cycle of the rejamp, whose outputs swung
+rail to rail together after the supply was up. The cycle is gone (design notes, Rejection
+amplifier). Start-up time and rejamp swings on the 1 us ramp, 100 us ramp and with iref
+3 us late:
+
+| corner | first cut, schematic | swings | now, extracted core | swings | late iref, now |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.91 us | 5, 0, 0 | 2.43 us | 0, 0, 0 | 4.3 us |
+| ss_cold_lowrc | 3.37 us | 9, 0, 0 | 2.37 us | 0, 0, 0 | 1.0 us |
+| ss_hot_lowrc | 2.45 us | 5, 0, 9 | 2.08 us | 0, 0, 0 | 2.5 us |
+| ss_hot_highrc | 3.37 us | 7, 0, 1 | 2.70 us | 0, 0, 0 | 2.9 us |
+| ff_cold_lowrc | 2.49 us | 2, 0, 0 | 2.19 us | 0, 0, 0 | 5.1 us |
+| ss_cold_highrc | 4.93 us | 13, 0, 0 | 3.08 us | 0, 0, 0 | 0.9 us |
+| ff_cold_highrc | | | 3.00 us | 0, 0, 0 | 6.7 us |
+
+The first-cut column is `signoff sim signoff/ardvane.toml startup` on the first cut, with
+the swing count added afterwards; ff_cold_highrc was not a corner then. On the 100 us ramp the
+first cut cycled while vdd passed 0.8 to 0.96 V, below the supply range, so its count after
+the ramp reads 0. The rejamp outputs still make one swing below 0.83 V on that ramp at
+ss_cold_highrc, which the count does not see because it starts once vdd is final.
+
+### Crossings
+
+Two crossings of the specification's ranges are covered by no locked corner. Fast
+transistors at -20 C and 1.32 V with high passives give the lowest 10 MHz band edge of the
+fast corners, so that crossing is kept as the corner ff_cold_highrc and runs in CI. Fast
+transistors at 85 C and 1.08 V with typical passives ran every bench once outside CI, on the
+extracted core (`signoff sim` with a scratch configuration adding that corner), and every row
+is met:
+
+| figure | value |
+| --- | --- |
+| transimpedance, bandwidth, low-range bandwidth | 60.07 dBOhm, 9.74 MHz (9.53 to 9.75 over 20 mismatch samples), 2.45 MHz |
+| rejection at 50 MHz, low range at 12.5 MHz | 24.0 dB, 30.2 dB |
+| input impedance, 10 MHz product, noise | 9.2 Ohm, 0.15 uA, 192 nA |
+| margins (TIA, TIA CM, rejamp, rejamp CM, low range) | 62.2, 57.3, 63.3, 81.0, 58.7 deg |
+| step settling, start-up, swings, power | 80 ns, 2.88 us, 0, 0, 0, 9.31 mW |
+
+### Drawn core
+
+rejamp is drawn by `layout/rejamp.tcl` from the kit's Magic generators and built by
+`make layout` into `build/layout/rejamp.gds`. The script reads each device's size and finger
+count from `cells/rejamp.sp` and places it in rows with the matching of the plan (a
+common-centroid input pair with dummies, interdigitated tails, tops, sinks and CMFB pairs,
+output fingers mirrored about the centre line). A ptap strip on vss runs along every NMOS row
+and an ntap strip on vdd along every PMOS row. Every capacitor is built from equal MIM units
+of at most 30 um a side, which `cells/rejamp.sp` writes as repeated instances.
+
+![rejamp layout](doc/rejamp_layout.png)
+
+`signoff run signoff/rejamp.toml` in the same run ends in SIGNOFF PASS: DRC has zero errors,
+LVS matches, and the planted layout fault (the inn replica drawn with its gate on inp) is
+caught by LVS. The cell measures 225.8 um by 217.9 um (49,200 um2). The open-loop
+unity-gain frequency of the drawn cell into Cfb and Rfb (`benches/open_loop.sp`) is:
+
+| corner | tt | ss_cold_lowrc | ss_hot_lowrc | ss_hot_highrc | ff_cold_lowrc |
+| --- | --- | --- | --- | --- | --- |
+| extracted, MHz (at least 140) | 210.9 | 226.5 | 176.0 | 158.1 | 277.1 |
+
+The picture is drawn by `scripts/layout_png.py` from the GDS (`make doc/rejamp_layout.png`,
+with KLayout's Python module in `PYTHON_EXE`); it is a generated file.
+
+### CI time
+
+The clean-clone run of `.ci/run` (empty HOME, CI=true, 8 cores) took 11 min 46 s: pytest
+(44 tests) in 4 s, `make layout` in about 10 s, `signoff run signoff/ardvane.toml` with its
+spec check in 10.7 min and its fault in 9 s, and `signoff run signoff/rejamp.toml` in about
+1 min. CPU time of each part, summed over its runs:
+
+| part | runs | CPU minutes |
 | --- | --- | --- |
-| ac (with 20 mismatch samples) | 26 | 2.4 |
-| ac_low | 6 | 0.5 |
-| noise | 2 | 0.2 |
-| im3 | 6 | 5.8 |
-| function | 6 | 4.7 |
-| loops | 6 | 6.2 |
-| step | 6 | 1.7 |
-| startup | 6 | 4.3 |
+| `make layout` | 1 | 0.2 |
+| ac (with 20 mismatch samples) | 27 | 1.1 |
+| ac_low | 7 | 0.3 |
+| noise | 2 | 0.1 |
+| im3 | 7 | 25.2 |
+| function | 7 | 24.5 |
+| loops | 7 | 3.6 |
+| step | 7 | 3.8 |
+| startup | 7 | 19.0 |
+| the CTIA bank fault (ac at seven corners) | 7 | 0.2 |
+| rejamp: DRC, LVS, extraction, open_loop at five corners, layout fault | | 2 |
 
-Every figure above comes from the schematic (hand-written SPICE with the kit's devices,
-junction areas from the kit and estimated wire loads). No layout has been drawn yet, and no
-figure comes from the model. In several benches ngspice's operating point converged only by
-its transient fallback at one or more corners; `signoff run` notes each such bench, and the
-figures there are those of the settled transient solution.
+On the schematic the same filter benches take 23 CPU minutes; the extracted core, whose
+fingers are separate devices, takes 77. In every bench the operating point now solves in DC
+at every corner, from the node sets in `benches/nodeset.inc`.
 
 ## Pins
 
@@ -151,7 +224,9 @@ figures there are those of the settled transient solution.
 | --- | --- |
 | `signoff` | the project's sign-off; only a run whose last line is `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
-| IHP SG13G2 kit under `PDK_ROOT` | device models |
+| Magic 8.3 | `layout/rejamp.tcl`, with the kit's device generators |
+| KLayout | signoff's DRC and LVS of the drawn core; its Python module draws `doc/rejamp_layout.png` |
+| IHP SG13G2 kit under `PDK_ROOT` | device models, Magic generators and KLayout decks |
 | Python 3 with NumPy and pytest | measurement code and its tests |
 | matplotlib | `scripts/plots.py` only, which draws the PNG curves in `doc/` |
 
@@ -161,8 +236,11 @@ On a fresh clone:
 
 - `make` simulates the filter at the typical corner, one bench at a time, and prints the
   figures and the table of rows.
-- `make test` runs the whole check: the measurement tests (pytest) and `signoff run` on each
-  configuration in `signoff/`. `.ci/run` installs what it needs and calls it.
+- `make layout` draws the rejamp core into `build/layout/rejamp.gds`.
+- `make test` runs the whole check: it builds the layout, because signoff builds nothing, then
+  runs the measurement tests (pytest) and `signoff run` on each configuration in `signoff/`
+  (`ardvane.toml`, the filter, and `rejamp.toml`, the drawn core). `.ci/run` installs what it
+  needs and calls it.
 
 Items not met or not built yet are listed in `signoff/pending`, which `signoff run` prints.
 
@@ -171,8 +249,9 @@ Items not met or not built yet are listed in `signoff/pending`, which `signoff r
 | folder | contents |
 | --- | --- |
 | `cells/` | one hand-written SPICE subcircuit a cell: ardvane (top), tia_opamp, rejamp, bias, range_driver |
-| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, function, loops, step, startup |
+| `layout/` | the Magic script that draws rejamp |
+| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, function, loops, step, startup, and open_loop for rejamp alone |
 | `meas/` | Python that turns what the decks write into figures |
-| `tests/` | tests of the measurement code, and planted faults under `tests/faults/` |
+| `tests/` | tests of the measurement code, and planted faults under `tests/faults/` (the CTIA bank fault and the layout fault) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and the datasheet curves |
+| `doc/` | design review, design notes, the datasheet curves and the layout picture |
