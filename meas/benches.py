@@ -29,12 +29,19 @@ def ac(folder, low=False):
     worst, where = figures.largest(frequency, impedance, 40e6, 200e6)
     _show("zin_max_ohm", worst)
     _show("zin_max_freq_mhz", where / 1e6)
-    for point in (40e6, 50e6, 90e6, 200e6):
-        side = figures.at(frequency, impedance, point) / 2
+    for name, admittance in branch_admittances(frequency, vectors, (40e6, 50e6, 90e6, 200e6)).items():
+        _show(f"g_{name}_ms", admittance.real * 1e3)
+        _show(f"b_{name}_ms", admittance.imag * 1e3)
+
+
+def branch_admittances(frequency, vectors, points):
+    """Each branch's admittance a side at the virtual ground, keyed BRANCH_FMHZ."""
+    admittances = {}
+    for point in points:
+        side = figures.at(frequency, vectors["vin"], point) / 2
         for branch in BRANCHES:
-            admittance = figures.at(frequency, vectors[branch], point) / side
-            _show(f"g_{branch}_{point / 1e6:.0f}mhz_ms", admittance.real * 1e3)
-            _show(f"b_{branch}_{point / 1e6:.0f}mhz_ms", admittance.imag * 1e3)
+            admittances[f"{branch}_{point / 1e6:.0f}mhz"] = figures.at(frequency, vectors[branch], point) / side
+    return admittances
 
 
 def noise(folder):
@@ -73,7 +80,7 @@ def im3(folder):
 
 
 def function(folder):
-    time, waves = read_tran(folder / "function.txt", ("vout",))
+    time, waves = read_tran(folder / "blocker.txt", ("vout", "vin"))
     wanted, _ = figures.tone(time, waves["vout"], 1e6, 1.5e-6, 2.5e-6)
     blocker, _ = figures.tone(time, waves["vout"], 50e6, 1.5e-6, 2.5e-6)
     gain = figures.db(wanted / 100e-6)

@@ -1,6 +1,6 @@
-Ardvane in-band tone beside a 50 MHz blocker, 10 MHz range
+Ardvane 1 MHz gain and input impedance under a blocker, 10 MHz range
 .include cells/ardvane.sp
-.param range_level=0
+.param range_level=0 blocker_ma=1 blocker_mhz=50
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -8,12 +8,11 @@ Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
 
-* 100 UA TONE AND 1 MA BLOCKER
+* 100 UA TONE AND THE BLOCKER
 Itone inn inp dc 0 sin(0 100u 1meg)
-Iblocker inn inp dc 0 sin(0 1m 50meg)
+Iblocker inn inp dc 0 sin(0 {blocker_ma*1m} {blocker_mhz*1meg})
 Rsource inp inn 2k
 Csource inp inn 2p
-
 Xdut inp inn outp outn iref range_lo vdd 0 ardvane
 
 * LOAD
@@ -26,12 +25,16 @@ Cloadn outn 0 2p
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
 
+* At least 25 points a blocker period, on a grid that the tone window divides evenly.
+.csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n}
+
 .options method=gear reltol=1e-4
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(inp) v(inn)
 .control
-tran 0.2n 2.5u 0 0.2n
-linearize v(outp) v(outn)
+tran $&step_s 2.5u 0 $&step_s
+linearize v(outp) v(outn) v(inp) v(inn)
 let vout = v(outp) - v(outn)
-wrdata function.txt vout
+let vin = v(inp) - v(inn)
+wrdata blocker.txt vout vin
 .endc
 .end

@@ -1,0 +1,59 @@
+Rejamp two-port in its feedback network, 10 MHz range
+.include cells/bias.sp
+.include cells/range_driver.sp
+.param run=1
+.param drive={run==1 ? 0.5 : 0}
+.param inject={run==2 ? 0.5 : 0}
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 0
+Rrange range range_lo 1k
+Xdriver range_lo sel sel_b vdd 0 range_driver
+Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd 0 bias
+
+* AMPLIFIER ON PIN AMMETERS
+* The sense pins stay on the amplifier side, so the sense gates are part of what is measured.
+Xdut pinp pinn poutp poutn poutp poutn vcm irej1 irej2 vdd 0 rejamp
+Vmeterinp inp pinp 0
+Vmeterinn inn pinn 0
+Vmeteroutp poutp outp 0
+Vmeteroutn poutn outn 0
+
+* FEEDBACK AND LOAD
+* Rdc holds the inputs at the output level at DC. Cfb with Rfb is the load that carries the
+* blocker; the twin-T is left out because the sources hold the inputs.
+XRdcp outn inp 0 rppd w=0.5u l=385u b=0
+XRdcn outp inn 0 rppd w=0.5u l=385u b=0
+XCfbp outn cfbp cap_cmim w=183u l=183u
+XRfbp cfbp 0 0 rsil w=4u l=0.5u b=0
+XCfbn outp cfbn cap_cmim w=183u l=183u
+XRfbn cfbn 0 0 rsil w=4u l=0.5u b=0
+
+* TEST SOURCES
+* Run 1 drives the inputs, run 2 drives current into the outputs with the inputs held.
+Ccouplep inp drivep 1
+Ccouplen inn driven 1
+Vdrivep drivep 0 dc 0 ac {drive}
+Vdriven driven 0 dc 0 ac {drive} 180
+Iinjectp 0 outp dc 0 ac {inject}
+Iinjectn 0 outn dc 0 ac {inject} 180
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+
+.control
+set appendwrite
+op
+let out_cm_v = (v(outp) + v(outn)) / 2
+let vcm_v = v(vcm)
+print out_cm_v vcm_v
+foreach step 1 2
+  alterparam run=$step
+  reset
+  ac dec 50 100k 1g
+  wrdata twoport.txt v(inp) v(inn) v(poutp) v(poutn) i(vmeterinp) i(vmeterinn) i(vmeteroutp) i(vmeteroutn)
+end
+.endc
+.end
