@@ -296,3 +296,39 @@ Benches
   left the summing nodes 12 mV above their DC level, because Rdc with Cin and Cx had not
   settled. Solved in DC, rej_cm_pm at ss_cold_highrc fell from 58.6 to 55.7 degrees and at
   ss_cold_lowrc from 51.6 to 49.9 degrees, both still above 45.
+
+Macromodels
+-----------
+
+- **Free compensation elements.** With Cc and Rz fitted along with the rest, the TIA's
+  two-port matched within 3 to 4 % from 20 to 100 MHz, but with Cc at 66 pF and gm1 at
+  231 mS. The ports see the first-stage node only through ratios, so its scale hardly shows.
+  Cc and Rz now keep their drawn values, and the fit moves the other elements.
+- **Two-port off by 5 to 7 %.** With Cc and Rz fixed, a plain Miller structure stayed 5 to
+  7 % off Y21 and Y22 in the band, and the 50 MHz transimpedance 0.66 dB off at tt. A direct
+  capacitance Cf from each first-stage node to its output (the output devices' gate-drain
+  capacitance and, in rejamp, the path through Csplit) brought the fit within 1 to 4 % and
+  the error to 0.14 dB.
+- **A stale compiled model.** After Cf was added to the Verilog-A source, the compiled files
+  in ``build/model`` were older than their sources. ngspice only warned "unrecognized
+  parameter (cf) - ignored" and ran the filter without Cf, and the error read 4.2 dB.
+  ``make model`` rebuilds each file from its source, and the model bench fails on that
+  warning.
+- **Node sets on missing nodes.** ngspice stops at a ``.nodeset`` on a node that the
+  macromodels do not have, so the model's decks leave out the amplifiers' lines of
+  ``benches/nodeset.inc``.
+- **Hold capacitors of 1 uF.** In the stage-current runs ngspice stopped at its first time
+  step ("timestep too small" on the output ammeter) with 1 uF on the held nodes. 10 nF holds
+  them within tens of millivolts over the 40 ns of each step.
+- **Elements are effective values.** The fitted elements move between corners more than
+  any device does (rejamp's C1 is 4.4 pF at tt and 0.8 pF at ss_hot_lowrc, with Cf taking up
+  the difference). Only the two-port is fitted, so the model is refitted at every corner and
+  never carried over from tt.
+- **The model clipped where the transistors did not.** With each stage limit reached
+  through tanh and the first-stage limits taken as measured, the macromodel's input
+  impedance under a 5 mA, 50 MHz blocker at tt read 11.5 Ohm against 8.7 Ohm on the
+  transistors. tanh gives up 8 % of the current at half the limit, and the fitted gm1 is
+  about twice the drawn stage's, so the model's first stage carried more current than the
+  transistors' for the same input. The stage currents now bend into their limits over about
+  the last tenth, and the first-stage limits are scaled by the fitted over the drawn gm1, so
+  that both run out at the same input swing. The model then reads 10.4 Ohm.

@@ -139,15 +139,16 @@ test in this repository.
      - serious
      - Two-stage Miller models written from their elements, fitted with an output-impedance
        run weighted over 20 to 100 MHz.
-     - Row ``model_agreement`` at every corner, with branch admittances printed. Not built
-       yet, listed in ``signoff/pending``.
+     - Row ``model_agreement`` at every corner, with the branch admittances printed beside
+       the transistors'. The planted fault ``tests/faults/tia_model_whole_input.patch``
+       doubles the TIA model's first-stage drive and must fail it.
    * - 18
      - The model's current limit is symmetric where the rejamp's first stage pushes about
        412 uA and pulls only about 105 uA.
      - minor
      - Separate source and sink limits fitted from a large-signal run.
-     - A make target running the 5 mA, 50 MHz blocker on the transistors beside the model.
-       Not built yet, listed in ``signoff/pending``.
+     - ``make blocker-transistors`` runs the 5 mA, 50 MHz blocker on the transistors at tt
+       beside ``make sweeps`` on the model; the datasheet records both.
    * - 19
      - CI would run without the drawn layout, since signoff builds nothing, and its time was
        underestimated for the extracted core.
@@ -155,3 +156,18 @@ test in this repository.
      - ``make test`` builds the layout before signoff, and the CI time is taken from the
        clean-clone run on the extracted core.
      - The clean-clone run of ``.ci/run``; the README lists the time of each part.
+   * - 20
+     - The fitted elements are effective values. Fitted to the two-port alone, rejamp's C1
+       reads 4.4 pF at tt and 0.8 pF at ss_hot_lowrc, so a model fitted at tt and carried to
+       another corner would not hold.
+     - minor
+     - The model bench fits both amplifiers at each corner from that corner's runs.
+     - Row ``model_agreement`` at every corner.
+   * - 21
+     - A compiled model older than its source runs without the new element, because ngspice
+       only warns of an unknown model parameter. The 50 MHz error read 4.2 dB at tt that way.
+     - minor
+     - ``make model`` rebuilds each compiled file from its source, and the model bench fails
+       on the warning.
+     - ``tests/test_model.py`` compiles the TIA model and holds its two-port to the element
+       equations.

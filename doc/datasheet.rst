@@ -1,0 +1,391 @@
+Ardvane datasheet
+=================
+
+Ardvane is a fully differential transimpedance low-pass filter for the baseband of a
+direct-conversion receiver, on IHP SG13G2 at 1.2 V. A passive mixer drives its virtual ground
+with current, and it returns 1 kOhm (60 dBOhm) of differential transimpedance with a band edge
+of 10 MHz or, with ``range_lo`` high, 2.5 MHz.
+
+Beside an active-RC TIA (a two-stage Miller op-amp with RTIA and CTIA) sits a rejection path:
+a capacitor Cfb from the virtual ground to the output of a second amplifier, rejamp, whose gain
+a twin-T network shapes. In band Cfb looks small. Just above the band the twin-T lifts the
+gain, Cfb is multiplied many times, and blocker current flows into it instead of into the TIA.
+The filter gives at least 22 dB of rejection at 50 MHz and keeps its input impedance below
+11 Ohm from 40 to 200 MHz at every corner. The technique follows "Design of a 10 MHz
+Transimpedance Low-Pass Filter with Sharp Roll-Off for a Direct Conversion Wireless
+Receiver" (Texas A&M University, 2009), chapter III.
+
+Block diagram
+-------------
+
+One side is drawn; the other mirrors it. Values in parentheses are the low-range banks.
+
+::
+
+                        RTIA 506 Ohm
+               +-----------/\/\/\-----------+
+               | CTIA 43.7 pF (+147 pF)  Rz |
+               +------||------------/\/\----+
+               |                            |
+    inp o--+---+------| tia_opamp |---------+------o outn
+           |          |  + CMFB   |
+          Chf  125 pF across, 400 pF to ground a side
+           |
+           +--/\/\---||----+---| rejamp          |---+
+           |  Rin   Cin    |   | folded cascode  |   |
+           |  100   8 pF   |   | class-AB output |   |
+           |               |   | DDA CMFB        |   |
+           |               +-||--[ twin-T ]------+---+
+           |               | Cx 1.3 pF  250 Ohm, 4.5 pF
+           |               +------/\/\ Rdc 0.2 MOhm ---+
+           |                                           |
+           +-----------/\/\--------||------------------+
+                       Rfb 3 Ohm   Cfb 50 pF (+150 pF)
+
+    bias: iref 10 uA in, VCM = 0.463 vdd, first stages halved in the low range
+    range_driver: range_lo in, sel and sel_b out to every bank and to bias
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - inp, inn
+     - input
+     - VCM
+     - differential signal current at the virtual ground
+   * - outp, outn
+     - output
+     - VCM, 0.2 V peak a side for a 0.4 mA step
+     - differential output voltage
+   * - iref
+     - input
+     - 10 uA into the pin
+     - reference current from the receiver's bandgap
+   * - range_lo
+     - input
+     - 0 or vdd, static
+     - high selects the 2.5 MHz range
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     -
+   * - vss
+     - ground
+     - 0 V
+     - also the substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - reference
+     - 10 uA into iref
+   * - source
+     - 2 kOhm in parallel with 2 pF, differential
+   * - load
+     - 10 kOhm in parallel with 2 pF on each output
+   * - process corners
+     - tt, ss and ff of the kit's MOS, with low and high passives
+
+Every row is run at seven corners: the five of the specification (tt; ss_cold_lowrc and
+ss_hot_lowrc at ss, 1.08 V, -20 C and 85 C, low passives; ss_hot_highrc at ss, 1.08 V, 85 C,
+high passives; ff_cold_lowrc at ff, 1.32 V, -20 C, low passives) and two of our own,
+ss_cold_highrc (ss, 1.08 V, -20 C, high passives) and ff_cold_highrc (ff, 1.32 V, -20 C, high
+passives), which give the slowest start-up and the lowest band edge.
+
+Performance
+-----------
+
+The table below holds every row at every corner. Rows run with the drawn rejamp core
+extracted from its layout (capacitance only) and tia_opamp, bias and range_driver from their
+schematics; the model rows come from the macromodel filter. The figures come from the clean-clone run of ``.ci/run`` at commit d7af878 (``signoff run signoff/ardvane.toml``, which ended in SIGNOFF PASS), and ``scripts/datasheet_table.py`` writes the table from its ``values.csv``.
+
+.. include:: datasheet_rows.rst
+
+Both stretch rows are printed by signoff and gate nothing. The compression row is met. The
+rejection of the macromodel filter at 50 MHz, 22.3 to 26.0 dB, is below the stretch 28 dB at
+every corner, and so is the transistor filter's (the rejection_50mhz row), so reaching it would need
+a change to the rejection path itself.
+
+Typical figures
+---------------
+
+At tt, with the extracted core, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - transimpedance at 1 MHz
+     - 60.03 dBOhm (59.08 in the low range, where 1 MHz sits near the band edge)
+   * - bandwidth
+     - 10.21 MHz, low range 2.46 MHz
+   * - rejection
+     - 24.0 dB at 50 MHz, 35.2 dB at 12.5 MHz in the low range
+   * - blocker rejection in the function bench
+     - 24.0 dB
+   * - largest input impedance, 40 to 200 MHz
+     - 8.3 Ohm at 60 MHz
+   * - 10 MHz product
+     - 0.09 uA, with 7.8 mV and 6.5 mV of differential swing at the inputs at 50 and 90 MHz
+   * - input noise
+     - 165 nA at 27 C, 196 nA at 85 C
+   * - largest noise contributors
+     - TIA loads 68 nA each, TIA pair 66 nA each, Rin 25 nA each
+   * - margins, 10 MHz range
+     - TIA 59.8 deg at 17.5 MHz, TIA CM 61.0 deg at 24 MHz, rejamp 58.9 deg at 36 MHz, rejamp CM 70.5 deg at 9.8 MHz
+   * - margins, low range
+     - TIA 54.2 deg, TIA CM 78.1 deg, rejamp 108 deg, rejamp CM 58.0 deg
+   * - unity-gain frequency into the real network
+     - tia_opamp 244 MHz (89 MHz low range), rejamp 204 MHz (91 MHz low range)
+   * - step settling to 1 %
+     - 60 ns (394 ns in the low range), 0.12 % overshoot
+   * - start-up
+     - 2.43 us (1 us ramp), settled at the end of a 100 us ramp, 4.3 us after a late iref
+   * - power
+     - 9.86 mW: tia_opamp 5.08, rejamp 4.64, bias and range driver 0.14
+   * - output common mode
+     - 0.569 V against VCM 0.556 V; rejamp inputs 0.547 V, outputs 0.546 V
+
+Branch admittances per side at tt (conductance + j susceptance, mS), from bench ac:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - 40 MHz
+     - 50 MHz
+     - 90 MHz
+     - 200 MHz
+   * - TIA
+     - 103 - j52
+     - 97 - j53
+     - 74 - j54
+     - 43 - j42
+   * - Chf
+     - 1.1 + j164
+     - 1.3 + j204
+     - 3.4 + j368
+     - 17 + j817
+   * - rejection path
+     - 208 + j24
+     - 136 - j46
+     - 62 - j41
+     - 35 - j24
+
+Power and area
+--------------
+
+At tt the filter takes 9.86 mW from 1.2 V: tia_opamp 5.08 mW, rejamp 4.64 mW, bias and range
+driver 0.14 mW (bench startup, after the supply has settled).
+
+Only rejamp is drawn. Its core measures 225.8 um by 217.9 um (49,200 um2), with DRC clean
+and LVS matched in ``signoff/rejamp.toml``. The rest of the filter is not drawn. Its MIM plate
+area alone adds up to 1.34 mm2 from the netlists (1.32 mm2 at the top level, of which the
+400 pF shunts to ground take 0.53 mm2 and the low-range banks 0.55 mm2), so the drawn filter
+will take more than that.
+
+.. image:: rejamp_layout.png
+   :alt: rejamp drawn core
+
+Curves
+------
+
+Every curve below is drawn by ``scripts/plots.py`` from the run folders of the same run
+(``make plots RUNS=...``), and the blocker curves from the sweep files named under Blocker
+sweeps.
+
+.. image:: response.png
+   :alt: transimpedance and input impedance against frequency
+
+Below the 40 to 200 MHz band of the input-impedance row, the input impedance peaks near the
+band edge of each range, at about 17 Ohm near 12 MHz in the 10 MHz range and up to 22 Ohm
+near 5 MHz in the low range at ss_hot_lowrc.
+
+.. image:: noise.png
+   :alt: input-referred noise density
+
+.. image:: step.png
+   :alt: 0.4 mA step
+
+.. image:: startup.png
+   :alt: start-up
+
+.. image:: blocker.png
+   :alt: blocker sweeps on the model beside the transistor point
+
+Macromodel
+----------
+
+``models/tia_opamp.va`` and ``models/rejamp.va`` model each amplifier as a two-stage Miller
+structure built from its elements: first-stage transconductance gm1 with the conductance g1
+and capacitance c1 of its output node, the Miller capacitor cc with its zero resistor rz, a
+direct capacitance cf from the first-stage node to the output, the second-stage
+transconductance gm2 with the output's g2 and c2, and the input capacitance cin. The output
+common mode is held at VCM, and each stage's current bends into separate source and sink
+limits. ``make model`` compiles both with OpenVAF into ``build/model``.
+
+The bench model fits them at each corner. It runs each amplifier alone in its feedback network
+with its real load, first driving the inputs and then the outputs, and takes the differential
+two-port from the pin currents. cc and rz keep their drawn values, and the other elements are
+fitted to Y21 and Y22 from 100 kHz to 500 MHz, with the band from 20 to 100 MHz weighted
+three times over the rest. A second run holds the first-stage nodes and the outputs on
+capacitors and overdrives each stage both ways, which gives the source and sink limits. The
+filter is then run with both macromodels in place and everything else as it is, beside the
+transistor filter at the same corner.
+
+The model agrees with the transistors on the 50 MHz transimpedance within 0.23 dB at every
+corner, against the 1.5 dB of the model_agreement row. The two-port error is the largest
+relative error of Y21 or Y22 from 20 to 100 MHz. The planted fault
+``tests/faults/tia_model_whole_input.patch``, which drives the TIA model's first stage from
+the whole differential input instead of its half, moves the error to 3.5 to 4.9 dB over the
+seven corners in the same run, so that row catches it. Figures from the same run, written by ``scripts/datasheet_table.py``:
+
+.. include:: datasheet_model.rst
+
+The elements are effective values of the two-port, not device values. The fitted gm1 is about
+twice the drawn stage's (gm1_drawn, from a 20 mV step), because cf carries part of the forward
+path, and the first-stage limits are scaled by the same ratio so that the model's first stage
+runs out at the same input swing as the transistors'. The second-stage limits are the output
+currents with the first-stage node moved by 0.3 vdd each way.
+
+Blocker sweeps
+--------------
+
+``make sweeps`` runs the macromodel filter at tt and ss_hot_lowrc with a 100 uA tone at
+1 MHz and a blocker, stepping the blocker level from 0.5 to 10 mA at 50 MHz and its
+frequency from 20 to 200 MHz at 5 mA. ``make blocker-transistors`` runs the 5 mA, 50 MHz case
+on the transistors at tt. Each reads the 1 MHz gain and the input impedance at the blocker
+frequency (the differential input voltage over the blocker current, with the source in
+parallel, as in bench ac). The results are in ``blocker_sweep_tt.csv``,
+``blocker_sweep_ss_hot_lowrc.csv`` and ``blocker_transistors_tt.csv`` in this folder, each
+naming the run that made it.
+
+Every point ran, none failed. The 1 MHz gain moves by at most 0.011 dB over both sweeps at
+both corners (60.032 dBOhm quiet at tt, 59.257 dBOhm at ss_hot_lowrc), so the model shows no
+compression up to 10 mA at 50 MHz.
+
+.. list-table:: Blocker level at 50 MHz, model
+   :header-rows: 1
+
+   * - blocker (mA peak)
+     - 0.5
+     - 1
+     - 2
+     - 3
+     - 5
+     - 7
+     - 10
+   * - input impedance at tt (Ohm)
+     - 7.80
+     - 7.81
+     - 7.85
+     - 8.01
+     - 10.39
+     - 11.50
+     - 10.87
+   * - input impedance at ss_hot_lowrc (Ohm)
+     - 10.57
+     - 10.57
+     - 10.63
+     - 10.80
+     - 13.95
+     - 13.48
+     - 12.59
+
+.. list-table:: Blocker frequency at 5 mA, model
+   :header-rows: 1
+
+   * - blocker (MHz)
+     - 20
+     - 30
+     - 50
+     - 70
+     - 100
+     - 140
+     - 200
+   * - input impedance at tt (Ohm)
+     - 13.57
+     - 15.93
+     - 10.39
+     - 7.98
+     - 5.73
+     - 3.90
+     - 2.58
+   * - input impedance at ss_hot_lowrc (Ohm)
+     - 15.81
+     - 21.01
+     - 13.95
+     - 9.45
+     - 6.35
+     - 4.27
+     - 2.82
+
+The input impedance stays below 20 Ohm from 40 to 200 MHz at every level. At 30 MHz, below
+the band of the input-impedance row, it reaches 21.0 Ohm at ss_hot_lowrc under 5 mA.
+
+At the 5 mA, 50 MHz point at tt the transistors and the model compare as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - transistors
+     - model
+   * - 1 MHz gain, quiet
+     - 60.027 dBOhm
+     - 60.032 dBOhm
+   * - 1 MHz gain under the blocker
+     - 60.028 dBOhm
+     - 60.033 dBOhm
+   * - compression
+     - -0.001 dB
+     - -0.001 dB
+   * - input impedance at 50 MHz
+     - 8.69 Ohm
+     - 10.39 Ohm
+   * - differential output at 50 MHz
+     - 345 mV peak
+     - 412 mV peak
+
+The model agrees with the transistors on the gain, which is what the compression row reads,
+but overstates the input impedance under a 5 mA blocker by 20 %. In small signal the two agree
+(7.8 Ohm on the model at 0.5 mA). The model's input impedance starts to rise between 3 and 5 mA,
+as its first stage reaches its limits, while the transistors' reads only 8.69 Ohm at 5 mA. Its limits come from a run with the first-stage
+nodes held, and the fitted elements share the current between the stage and its capacitors
+differently from the drawn stages, so the model's large-signal figures at 5 mA and above are
+pessimistic by about this much. The output figures come from the same runs, read with
+``meas.figures.tone`` over the 1.5 to 2.5 us window.
+
+What was not run
+----------------
+
+- Only rejamp is drawn and extracted. tia_opamp, bias, range_driver and the passive network
+  are simulated from their schematics, with estimated wire loads.
+- Extraction is capacitance only. Magic extracts no resistance of the wiring and no
+  inductance.
+- Mismatch runs at tt only, with 20 fixed-seed samples, as the rows ask.
+- The crossing at ff, 85 C and 1.08 V with typical passives ran every bench once outside CI,
+  on the extracted core, before this datasheet's run, and met every row. It is not a CI
+  corner.
+- Antenna and density checks of the drawn core were not run.
+- Noise comes from .noise only. The blocker and tone runs are noiseless transients.
+- The macromodels are fitted in the 10 MHz range only. In the low range they keep the
+  10 MHz range's elements, and no model figure is given there.
+- The blocker sweeps ran on the model at tt and ss_hot_lowrc, and on the transistors only at
+  the 5 mA, 50 MHz point at tt.

@@ -48,10 +48,11 @@ quiet end. Cin, Cx and the twin-T capacitors have banks too.
 
 Every row of the specification is met at the seven corners of `signoff/ardvane.toml` (the
 five locked ones, ss_cold_highrc and ff_cold_highrc) with the drawn rejamp core extracted
-from its layout; tia_opamp, bias and range_driver are simulated from their schematics. The
-only open row is the model's agreement, since no model exists yet. The figures come from
-`signoff run signoff/ardvane.toml` in the clean-clone run of `.ci/run` (`make test`); the
-schematic column is `signoff sim` of every bench with `--schematic` on the same code.
+from its layout; tia_opamp, bias and range_driver are simulated from their schematics, and
+`signoff run` ends in SIGNOFF PASS. The model rows come from the macromodel filter. The
+figures come from `signoff run signoff/ardvane.toml` in the clean-clone run of `.ci/run`
+(`make test`) at commit d7af878. The schematic column is `signoff sim` of every bench with
+`--schematic` on the same cells, which have not changed since.
 
 | row | limit | worst, extracted core | where | worst, schematic | status |
 | --- | --- | --- | --- | --- | --- |
@@ -77,46 +78,20 @@ schematic column is `signoff sim` of every bench with `--schematic` on the same 
 | step settling to 1 % | at most 250 ns | 95 | ff_cold_highrc | 96 | met |
 | start-up | at most 5 us | 3.08 | ss_cold_highrc | 3.09 | met |
 | rejamp rail-to-rail swings, 1 us ramp, 100 us ramp, late iref (own rows) | 0 | 0, 0, 0 | every corner | 0, 0, 0 | met |
-| model against transistors at 50 MHz | at most 1.5 dB | none | | | no model yet, listed in `signoff/pending` |
+| model against transistors, 50 MHz transimpedance | at most 1.5 dB | 0.23 (model) | ff_cold_lowrc | | met |
+| rejection at 50 MHz on the model (stretch) | at least 28 dB | 22.3 (model) | ss_hot_lowrc | | not met |
+| compression under a 5 mA 50 MHz blocker on the model (stretch) | at most 1 dB | -0.003, the gain rises (model) | ff_cold_lowrc | | met |
 
-The stretch rows (28 dB of rejection and 1 dB of compression, both on the model) wait for the
-model. The thinnest margins are the 10 MHz band edge (8.08 and 12.87 MHz against 8 and 13),
-the TIA common-mode margin at ss_hot_lowrc and the low-range margin at ss_cold_highrc.
+The stretch rejection of 28 dB at 50 MHz is not met: the model reads 22.3 to 26.0 dB over the
+corners, as the transistors do (22.2 to 26.0 dB), so it would take a change to the rejection
+path. Under a 5 mA blocker the 1 MHz gain of the model rises by 0.003 dB at most, so the
+compression row is met. The thinnest margins are the 10 MHz band edge (8.08 and 12.87 MHz
+against 8 and 13), the TIA common-mode margin at ss_hot_lowrc and the low-range margin at
+ss_cold_highrc.
 
-At the typical corner, from the same run:
-
-| figure | value |
-| --- | --- |
-| transimpedance at 1 MHz | 60.03 dBOhm (59.08 in the low range, where 1 MHz sits near the band edge) |
-| bandwidth | 10.21 MHz, low range 2.46 MHz |
-| rejection | 24.0 dB at 50 MHz, 35.2 dB at 12.5 MHz in the low range |
-| blocker rejection in the function bench | 24.0 dB |
-| largest input impedance, 40 to 200 MHz | 8.3 Ohm at 60 MHz |
-| 10 MHz product | 0.09 uA, with 7.8 mV and 6.5 mV of differential swing at the inputs at 50 and 90 MHz |
-| input noise | 165 nA at 27 C, 196 nA at 85 C |
-| largest noise contributors | TIA loads 68 nA each, TIA pair 66 nA each, Rin 25 nA each |
-| margins, 10 MHz range | TIA 59.8 deg at 17.5 MHz, TIA CM 61.0 deg at 24 MHz, rejamp 58.9 deg at 36 MHz, rejamp CM 70.5 deg at 9.8 MHz |
-| margins, low range | TIA 54.2 deg, TIA CM 78.1 deg, rejamp 108 deg, rejamp CM 58.0 deg |
-| unity-gain frequency into the real network | tia_opamp 244 MHz (89 MHz low range), rejamp 204 MHz (91 MHz low range) |
-| step settling to 1 % | 60 ns (394 ns in the low range), 0.12 % overshoot |
-| start-up | 2.43 us (1 us ramp), settled at the end of a 100 us ramp, 4.3 us after a late iref |
-| power | 9.86 mW: tia_opamp 5.08, rejamp 4.64, bias and range driver 0.14 |
-| output common mode | 0.569 V against VCM 0.556 V; rejamp inputs 0.547 V, outputs 0.546 V |
-
-![Transimpedance and input impedance at tt](doc/response.png)
-
-![0.4 mA step at tt](doc/step.png)
-
-The two curves are drawn by `scripts/plots.py` (`make plots`) from the typical runs that
-`make` leaves in `build/signoff`, on the extracted core; they are generated files.
-
-Branch admittances per side at tt (conductance + j susceptance, mS), from the ac bench:
-
-| branch | 40 MHz | 50 MHz | 90 MHz | 200 MHz |
-| --- | --- | --- | --- | --- |
-| TIA | 103 - j52 | 97 - j53 | 74 - j54 | 43 - j42 |
-| Chf | 1.1 + j164 | 1.3 + j204 | 3.4 + j368 | 17 + j817 |
-| rejection path | 208 + j24 | 136 - j46 | 62 - j41 | 35 - j24 |
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every row at every corner with
+the source of each figure, the typical figures, the macromodel and its agreement, the blocker
+sweeps, the main curves, power and area, and what was not run.
 
 ### Start-up
 
@@ -184,27 +159,34 @@ with KLayout's Python module in `PYTHON_EXE`); it is a generated file.
 
 ### CI time
 
-The clean-clone run of `.ci/run` (empty HOME, CI=true, 8 cores) took 11 min 46 s: pytest
-(44 tests) in 4 s, `make layout` in about 10 s, `signoff run signoff/ardvane.toml` with its
-spec check in 10.7 min and its fault in 9 s, and `signoff run signoff/rejamp.toml` in about
-1 min. CPU time of each part, summed over its runs:
+The clean-clone run of `.ci/run` at commit befa685 (empty HOME, CI=true, 8 cores) took
+7 min 48 s: pytest (97 tests) in 3 s, `signoff run signoff/ardvane.toml` with its spec check
+in 5.9 min and its two faults in 1.3 min, and `signoff run signoff/rejamp.toml` in under
+half a minute. The tables above give the figures of the earlier run at d7af878; those of the run at
+befa685, written out by `scripts/datasheet_table.py` and compared, are the same. The run at d7af878 took
+18 min 12 s (spec check 13.4 min, faults 3.6 min); the function rows have since moved onto
+the blocker deck, and the rest of the difference was not looked into. CPU time of each part
+in that run, summed over its runs:
 
 | part | runs | CPU minutes |
 | --- | --- | --- |
 | `make layout` | 1 | 0.2 |
-| ac (with 20 mismatch samples) | 27 | 1.1 |
+| ac (with 20 mismatch samples) | 27 | 1.3 |
 | ac_low | 7 | 0.3 |
 | noise | 2 | 0.1 |
-| im3 | 7 | 25.2 |
-| function | 7 | 24.5 |
-| loops | 7 | 3.6 |
-| step | 7 | 3.8 |
-| startup | 7 | 19.0 |
-| the CTIA bank fault (ac at seven corners) | 7 | 0.2 |
+| im3 | 7 | 27.8 |
+| function | 7 | 27.8 |
+| loops | 7 | 3.9 |
+| step | 7 | 4.1 |
+| startup | 7 | 22.7 |
+| model (fits, both filters, two blocker transients) | 7 | 11.6 |
+| the two faults (ac and model at seven corners) | 14 | 12.3 |
 | rejamp: DRC, LVS, extraction, open_loop at five corners, layout fault | | 2 |
 
+The CPU minutes are the times from each run folder's deck to its last log, faults included.
+
 On the schematic the same filter benches take 23 CPU minutes; the extracted core, whose
-fingers are separate devices, takes 77. In every bench the operating point now solves in DC
+fingers are separate devices, took 88 in the run at d7af878. In every bench the operating point now solves in DC
 at every corner, from the node sets in `benches/nodeset.inc`.
 
 ## Pins
@@ -224,11 +206,12 @@ at every corner, from the node sets in `benches/nodeset.inc`.
 | --- | --- |
 | `signoff` | the project's sign-off; only a run whose last line is `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
+| OpenVAF | compiles `models/*.va` for ngspice (`make model`) |
 | Magic 8.3 | `layout/rejamp.tcl`, with the kit's device generators |
 | KLayout | signoff's DRC and LVS of the drawn core; its Python module draws `doc/rejamp_layout.png` |
 | IHP SG13G2 kit under `PDK_ROOT` | device models, Magic generators and KLayout decks |
 | Python 3 with NumPy and pytest | measurement code and its tests |
-| matplotlib | `scripts/plots.py` only, which draws the PNG curves in `doc/` |
+| matplotlib | `scripts/plots.py`, which draws the PNG curves in `doc/`; `.ci/run` installs it for the test that draws one |
 
 ## Use
 
@@ -237,12 +220,19 @@ On a fresh clone:
 - `make` simulates the filter at the typical corner, one bench at a time, and prints the
   figures and the table of rows.
 - `make layout` draws the rejamp core into `build/layout/rejamp.gds`.
-- `make test` runs the whole check: it builds the layout, because signoff builds nothing, then
-  runs the measurement tests (pytest) and `signoff run` on each configuration in `signoff/`
-  (`ardvane.toml`, the filter, and `rejamp.toml`, the drawn core). `.ci/run` installs what it
-  needs and calls it.
+- `make model` compiles the two macromodels into `build/model/`.
+- `make test` runs the whole check: it builds the layout and the models, because signoff
+  builds nothing, then runs the measurement tests (pytest) and `signoff run` on each
+  configuration in `signoff/` (`ardvane.toml`, the filter, and `rejamp.toml`, the drawn core).
+  `.ci/run` installs what it needs and calls it.
+- `make sweeps` and `make blocker-transistors` run the blocker sweeps on the model and the
+  5 mA point on the transistors, and write their results to `doc/`.
+- `make plots RUNS=.../spec PLOT_PYTHON=...` draws the datasheet curves from the run folders of
+  a whole signoff run, with a Python that has matplotlib.
 
-Items not met or not built yet are listed in `signoff/pending`, which `signoff run` prints.
+Stretch figures not met, and finds in files that the project does not own, are listed in
+`signoff/pending`. `signoff run` prints a stretch row's figure as a note; `make test` prints
+the whole list after the verdicts.
 
 ## Layout of the repository
 
@@ -250,8 +240,10 @@ Items not met or not built yet are listed in `signoff/pending`, which `signoff r
 | --- | --- |
 | `cells/` | one hand-written SPICE subcircuit a cell: ardvane (top), tia_opamp, rejamp, bias, range_driver |
 | `layout/` | the Magic script that draws rejamp |
-| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, function, loops, step, startup, and open_loop for rejamp alone |
-| `meas/` | Python that turns what the decks write into figures |
-| `tests/` | tests of the measurement code, and planted faults under `tests/faults/` (the CTIA bank fault and the layout fault) |
+| `models/` | the Verilog-A macromodels of tia_opamp and rejamp |
+| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, loops, step, startup, blocker (the function rows and the model's tone runs), open_loop for rejamp alone, and the model bench's two-port and stage-limit decks |
+| `meas/` | Python that turns what the decks write into figures, the model bench with its fit, and the blocker sweeps |
+| `scripts/` | the datasheet's curves and table, and the layout picture |
+| `tests/` | tests of the measurement code and the models, and planted faults under `tests/faults/` (the CTIA bank fault, the macromodel fault and the layout fault) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, the datasheet curves and the layout picture |
+| `doc/` | the datasheet with its curves and sweep results, the design review and the design notes |
