@@ -112,7 +112,7 @@ Performance
 
 The table below holds every row at every corner. Rows run with the drawn rejamp core
 extracted from its layout (capacitance only) and tia_opamp, bias and range_driver from their
-schematics; the model rows come from the macromodel filter. The figures come from the clean-clone run of ``.ci/run`` at commit d7af878 (``signoff run signoff/ardvane.toml``, which ended in SIGNOFF PASS), and ``scripts/datasheet_table.py`` writes the table from its ``values.csv``.
+schematics; the model rows come from the macromodel filter. The figures come from the clean-clone run of ``.ci/run`` at commit e9c00e6 (``signoff run signoff/ardvane.toml``, which ended in SIGNOFF PASS), and ``scripts/datasheet_table.py`` writes the table from its ``values.csv``.
 
 .. include:: datasheet_rows.rst
 

@@ -51,7 +51,7 @@ five locked ones, ss_cold_highrc and ff_cold_highrc) with the drawn rejamp core 
 from its layout; tia_opamp, bias and range_driver are simulated from their schematics, and
 `signoff run` ends in SIGNOFF PASS. The model rows come from the macromodel filter. The
 figures come from `signoff run signoff/ardvane.toml` in the clean-clone run of `.ci/run`
-(`make test`) at commit d7af878. The schematic column is `signoff sim` of every bench with
+(`make test`) at commit e9c00e6. The schematic column is `signoff sim` of every bench with
 `--schematic` on the same cells, which have not changed since.
 
 | row | limit | worst, extracted core | where | worst, schematic | status |
@@ -159,34 +159,33 @@ with KLayout's Python module in `PYTHON_EXE`); it is a generated file.
 
 ### CI time
 
-The clean-clone run of `.ci/run` at commit befa685 (empty HOME, CI=true, 8 cores) took
-7 min 48 s: pytest (97 tests) in 3 s, `signoff run signoff/ardvane.toml` with its spec check
-in 5.9 min and its two faults in 1.3 min, and `signoff run signoff/rejamp.toml` in under
-half a minute. The tables above give the figures of the earlier run at d7af878; those of the run at
-befa685, written out by `scripts/datasheet_table.py` and compared, are the same. The run at d7af878 took
-18 min 12 s (spec check 13.4 min, faults 3.6 min); the function rows have since moved onto
-the blocker deck, and the rest of the difference was not looked into. CPU time of each part
-in that run, summed over its runs:
+The clean-clone run of `.ci/run` at commit e9c00e6 (empty HOME, CI=true, 8 cores) took
+9 min 45 s: pytest (97 tests) in 4 s, `signoff run signoff/ardvane.toml` with its spec check
+in 7.2 min and its two faults in 1.8 min, and `signoff run signoff/rejamp.toml` in half a
+minute. The tables above and in the datasheet give the figures of that run. CPU time of each
+part in that run, summed over its runs:
 
 | part | runs | CPU minutes |
 | --- | --- | --- |
-| `make layout` | 1 | 0.2 |
-| ac (with 20 mismatch samples) | 27 | 1.3 |
-| ac_low | 7 | 0.3 |
+| ac (with 20 mismatch samples) | 27 | 0.9 |
+| ac_low | 7 | 0.2 |
 | noise | 2 | 0.1 |
-| im3 | 7 | 27.8 |
-| function | 7 | 27.8 |
-| loops | 7 | 3.9 |
-| step | 7 | 4.1 |
-| startup | 7 | 22.7 |
-| model (fits, both filters, two blocker transients) | 7 | 11.6 |
-| the two faults (ac and model at seven corners) | 14 | 12.3 |
-| rejamp: DRC, LVS, extraction, open_loop at five corners, layout fault | | 2 |
+| im3 | 7 | 15.7 |
+| function | 7 | 13.3 |
+| loops | 7 | 2.4 |
+| step | 7 | 2.3 |
+| startup | 7 | 11.9 |
+| model (fits, both filters, two blocker transients) | 7 | 6.9 |
+| fault in the CTIA bank (ac at seven corners) | 7 | 0.2 |
+| fault in the TIA model (model at seven corners) | 7 | 6.1 |
+| rejamp: open_loop at five corners | 5 | 0.5 |
 
-The CPU minutes are the times from each run folder's deck to its last log, faults included.
+The CPU minutes are the times from each run folder's deck (or, for the model bench, its first
+file) to its last log. `make layout`, DRC, LVS, extraction and the layout fault of rejamp run
+no ngspice and are left out; together they took under half a minute of wall time.
 
-On the schematic the same filter benches take 23 CPU minutes; the extracted core, whose
-fingers are separate devices, took 88 in the run at d7af878. In every bench the operating point now solves in DC
+The filter benches on the extracted core, whose fingers are separate devices, took 47 CPU
+minutes in that run; the schematic was not timed again. In every bench the operating point now solves in DC
 at every corner, from the node sets in `benches/nodeset.inc`.
 
 ## Pins
