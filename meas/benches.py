@@ -8,6 +8,9 @@ from . import figures
 from .data import BenchDataError, read_ac, read_tran
 
 BRANCHES = ("tia", "chf", "rej")
+STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
+TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
+TONE_WINDOW = (1.5e-6, 2.5e-6)
 
 
 def _show(name, value):
@@ -79,11 +82,17 @@ def im3(folder):
         _show(f"swing_{tone / 1e6:.0f}mhz_mv", swing * 1e3)
 
 
+def tone_gain_dbohm(time, vout):
+    """Gain of the 1 MHz tone of benches/blocker.sp, over the window that its time step divides evenly."""
+    wanted, _ = figures.tone(time, vout, 1e6, *TONE_WINDOW)
+    return figures.db(wanted / TONE_A)
+
+
 def function(folder):
+    # blocker.txt holds vin beside vout, for the input impedance of the blocker sweeps.
     time, waves = read_tran(folder / "blocker.txt", ("vout", "vin"))
-    wanted, _ = figures.tone(time, waves["vout"], 1e6, 1.5e-6, 2.5e-6)
-    blocker, _ = figures.tone(time, waves["vout"], 50e6, 1.5e-6, 2.5e-6)
-    gain = figures.db(wanted / 100e-6)
+    blocker, _ = figures.tone(time, waves["vout"], 50e6, *TONE_WINDOW)
+    gain = tone_gain_dbohm(time, waves["vout"])
     _show("tone_dbohm", gain)
     _show("blocker_rejection_db", gain - figures.db(blocker / 1e-3))
 
@@ -115,19 +124,30 @@ def loops(folder):
     _show("pm_low_deg", min(margin for (name, level), margin in margins.items() if level))
 
 
+def step_size(time, output, name="the step run"):
+    """How far the output moves from just before the step to the end of the run."""
+    before = output[time < STEP_AT_S]
+    if not before.size:
+        raise BenchDataError(f"{name} starts after the step")
+    size = output[-1] - before[-1]
+    if abs(size) < 1e-3:
+        raise BenchDataError(f"{name}: the output moved by {size * 1e3:.3f} mV, so the step did not pass")
+    return size
+
+
+def settle_ns(time, output, name="the step run"):
+    """1 % settling after the step, in ns."""
+    size = step_size(time, output, name)
+    return figures.settle_time(time, output, STEP_AT_S, 0.01 * abs(size)) * 1e9
+
+
 def step(folder):
     for name, suffix in (("step.txt", ""), ("step_low.txt", "_low")):
         time, waves = read_tran(folder / name, ("vout",))
         output = waves["vout"]
-        before = output[time < 100e-9]
-        if not before.size:
-            raise BenchDataError(f"{name} starts after the step")
-        initial, final = before[-1], output[-1]
-        size = final - initial
-        if abs(size) < 1e-3:
-            raise BenchDataError(f"{name}: the output moved by {size * 1e3:.3f} mV, so the step did not pass")
-        _show(f"settle{suffix}_ns", figures.settle_time(time, output, 100e-9, 0.01 * abs(size)) * 1e9)
-        _show(f"overshoot{suffix}_pct", max(0.0, float(np.max((output[time > 100e-9] - final) / size)) * 100))
+        size = step_size(time, output, name)
+        _show(f"settle{suffix}_ns", settle_ns(time, output, name))
+        _show(f"overshoot{suffix}_pct", max(0.0, float(np.max((output[time > STEP_AT_S] - output[-1]) / size)) * 100))
 
 
 STARTUP = ("vdd", "outp", "outn", "vcm", "sump", "sumn", "rejp", "rejn", "idd", "itia", "irej")

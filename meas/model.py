@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures, miller
-from .benches import branch_admittances
+from .benches import branch_admittances, tone_gain_dbohm as tone_gain
 from .data import BenchDataError, read_ac, read_tran
 
 # The compensation elements are the drawn ones. Left free, they trade against the first-stage
@@ -39,8 +39,6 @@ UNITS = {"gm1": (1e3, "ms"), "g1": (1e6, "us"), "c1": (1e12, "pf"), "cc": (1e12,
 AC_VECTORS = ("vout", "vin", "tia", "chf", "rej")
 POINTS = (40e6, 50e6, 90e6)
 SCHEMATIC_CELLS = ("cells/bias.sp", "cells/range_driver.sp")
-TONE_A = 100e-6
-TONE_WINDOW = (1.5e-6, 2.5e-6)
 
 
 def _show(name, value):
@@ -211,8 +209,7 @@ def tone_gain_dbohm(header, netlist, folder, blocker_ma, blocker_mhz=50, macromo
     compose("benches/blocker.sp", [header, netlist, *SCHEMATIC_CELLS], folder,
             {"blocker_ma": blocker_ma, "blocker_mhz": blocker_mhz}, macromodels)
     time, waves = read_tran(simulate(folder, "blocker.txt"), ("vout", "vin"))
-    wanted, _ = figures.tone(time, waves["vout"], 1e6, *TONE_WINDOW)
-    return figures.db(wanted / TONE_A), time, waves
+    return tone_gain(time, waves["vout"]), time, waves
 
 
 def main():

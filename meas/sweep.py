@@ -8,7 +8,8 @@ from pathlib import Path
 
 from . import figures
 from .data import BenchDataError
-from .model import TONE_WINDOW, tone_gain_dbohm
+from .benches import TONE_WINDOW
+from .model import tone_gain_dbohm
 
 LEVELS_MA = (0.5, 1, 2, 3, 5, 7, 10)
 FREQUENCIES_MHZ = (20, 30, 50, 70, 100, 140, 200)

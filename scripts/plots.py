@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import figures  # noqa: E402
+from meas.benches import settle_ns  # noqa: E402  (1 % settling after the step, as bench step reads it)
 from meas.data import BenchDataError, read_ac, read_columns, read_tran  # noqa: E402
 from meas.sweep import HEADER as SWEEP_HEADER  # noqa: E402  (the header that meas.sweep writes)
 
@@ -23,7 +24,6 @@ STARTUP = ("vdd", "outp", "outn", "vcm", "sump", "sumn", "rfbp", "rfbn", "idd", 
 RANGES = (("ac", "ac.txt", ("vout", "vin", "tia", "chf", "rej"), "10 MHz range", "tab:blue"),
           ("ac_low", "ac_low.txt", ("vout", "vin"), "2.5 MHz range", "tab:orange"))
 STEPS = (("step.txt", "10 MHz range", "tab:blue"), ("step_low.txt", "2.5 MHz range", "tab:orange"))
-STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step, as meas.benches.step reads it
 HOT_C = 85.0
 STARTUP_CORNERS = ("tt", "ss_cold_highrc")
 
@@ -174,17 +174,6 @@ def extremes(values):
         raise BenchDataError("there is nothing to choose the extremes from")
     names = list(values)
     return min(names, key=lambda name: values[name]), max(names, key=lambda name: values[name])
-
-
-def settle_ns(time, output):
-    """1 % settling after the step, in ns, as meas.benches.step measures it."""
-    before = output[time < STEP_AT_S]
-    if not before.size:
-        raise BenchDataError("the run starts after the step")
-    size = output[-1] - before[-1]
-    if abs(size) < 1e-3:
-        raise BenchDataError(f"the output moved by {size * 1e3:.3f} mV, so the step did not pass")
-    return figures.settle_time(time, output, STEP_AT_S, 0.01 * abs(size)) * 1e9
 
 
 def hertz(value):
@@ -438,7 +427,7 @@ def step(runs, out):
         for corner in corners:
             time, vectors = read_tran(runs.run("step", corner) / name, ("vout",))
             waves[corner] = time, vectors["vout"]
-            settling[corner] = settle_ns(time, vectors["vout"])
+            settling[corner] = settle_ns(time, vectors["vout"], runs.run("step", corner) / name)
             lines.append(f"read {runs.folder / 'step' / corner / name}: settles to 1 % in {settling[corner]:.1f} ns")
         slowest = extremes(settling)[1]
         drawn = [("tt", "", 1.8, "-")] + [(slowest, "slowest", 0.9, "--")] * (slowest != "tt")
