@@ -11,6 +11,7 @@ BRANCHES = ("tia", "chf", "rej")
 STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
 TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
 TONE_WINDOW = (1.5e-6, 2.5e-6)
+SOURCE = (2e3, 2e-12)  # the benches' source, across the inputs
 
 
 def _show(name, value):
@@ -29,7 +30,7 @@ def ac(folder, low=False):
         _show("rejection_12m5_db", figures.rejection_db(frequency, transimpedance, 12.5e6))
         return
     _show("rejection_50mhz_db", figures.rejection_db(frequency, transimpedance, 50e6))
-    worst, where = figures.largest(frequency, impedance, 40e6, 200e6)
+    worst, where = figures.largest(frequency, figures.without_shunt(frequency, impedance, *SOURCE), 40e6, 200e6)
     _show("zin_max_ohm", worst)
     _show("zin_max_freq_mhz", where / 1e6)
     for name, admittance in branch_admittances(frequency, vectors, (40e6, 50e6, 90e6, 200e6)).items():

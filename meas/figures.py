@@ -17,8 +17,12 @@ def at(frequency, values, where):
     return 10 ** (magnitude / 20) * np.exp(1j * phase)
 
 
-def bandwidth(frequency, response, reference=1e6, drop_db=3.0):
-    """The first frequency above the reference where the response falls drop_db below its value there."""
+def bandwidth(frequency, response, reference=100e3, drop_db=3.0):
+    """The first frequency above the reference where the response falls drop_db below its value there.
+
+    The reference is the passband, well below the band edge. At 1 MHz the low range already
+    lies on its slope, and a band edge taken there reads 20 to 35% high.
+    """
     level = db(at(frequency, response, reference)) - drop_db
     above = frequency > reference
     points, gains = np.concatenate([[reference], frequency[above]]), np.concatenate([[level + drop_db], db(response[above])])
@@ -32,6 +36,11 @@ def bandwidth(frequency, response, reference=1e6, drop_db=3.0):
 
 def rejection_db(frequency, response, stop, reference=1e6):
     return float(db(at(frequency, response, reference)) - db(at(frequency, response, stop)))
+
+
+def without_shunt(frequency, impedance, resistance, capacitance):
+    """An impedance with a parallel resistance and capacitance taken out of it."""
+    return 1 / (1 / impedance - 1 / resistance - 2j * np.pi * frequency * capacitance)
 
 
 def largest(frequency, values, low, high):

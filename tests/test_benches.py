@@ -42,15 +42,18 @@ def test_ac_figures_of_a_known_filter(tmp_path, capsys):
     frequency = np.logspace(5, 9, 401)
     transimpedance = 1000 / (1 + 1j * frequency / 10e6) ** 2
     side = 5 + 2j * np.pi * frequency * 1e-9
+    # The bench reads the filter in parallel with its 2 kOhm and 2 pF source.
+    measured = 1 / (1 / (2 * side) + 1 / 2e3 + 2j * np.pi * frequency * 2e-12)
     branches = [np.full(frequency.shape, share, dtype=complex) for share in (0.5, 0.3, 0.2)]
-    write_ac(tmp_path / "ac.txt", frequency, [transimpedance, 2 * side, *branches])
+    write_ac(tmp_path / "ac.txt", frequency, [transimpedance, measured, *branches])
     benches.ac(tmp_path)
     found = printed(capsys)
     assert found["tz_1mhz_dbohm"] == pytest.approx(60 - 20 * np.log10(1.01), abs=0.005)
     assert found["rejection_50mhz_db"] == pytest.approx(20 * np.log10(26 / 1.01), abs=0.01)
     assert found["zin_max_ohm"] == pytest.approx(2 * abs(5 + 2j * np.pi * 200e6 * 1e-9), rel=1e-3)
     assert found["zin_max_freq_mhz"] == pytest.approx(200)
-    assert found["g_tia_40mhz_ms"] == pytest.approx(500 * (1 / side[np.argmin(abs(frequency - 40e6))]).real, rel=0.02)
+    at_40mhz = np.argmin(abs(frequency - 40e6))
+    assert found["g_tia_40mhz_ms"] == pytest.approx(1e3 * 0.5 * 2 * (1 / measured[at_40mhz]).real, rel=0.02)
     assert 6 < found["bw_mhz"] < 7
 
 

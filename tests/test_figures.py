@@ -24,11 +24,28 @@ def test_at_refuses_a_frequency_outside_the_sweep():
 
 
 def test_bandwidth_of_a_single_pole():
-    # Against the 1 MHz gain the -3 dB point of a 10 MHz pole lies at 10.05 MHz.
-    reference = abs(1 / (1 + 1j * 0.1))
+    # Against the 100 kHz gain the -3 dB point of a 10 MHz pole lies at 9.9995 MHz.
+    reference = abs(1 / (1 + 1j * 0.01))
     exact = 10e6 * np.sqrt(1 / (reference ** 2 * 10 ** (-0.3)) - 1)
     assert figures.bandwidth(FREQUENCY, single_pole(10e6)) == pytest.approx(exact, rel=2e-3)
-    assert figures.bandwidth(FREQUENCY, single_pole(5e6)) == pytest.approx(exact / 2, rel=0.05)
+    assert figures.bandwidth(FREQUENCY, single_pole(5e6)) == pytest.approx(exact / 2, rel=2e-3)
+
+
+def test_bandwidth_is_taken_against_the_passband_not_the_1mhz_gain():
+    # A 2 MHz pole lies 0.96 dB below its passband at 1 MHz. Its -3 dB point is 2.0 MHz, and
+    # against the 1 MHz gain it would read 2.45 MHz.
+    response = single_pole(2e6)
+    assert figures.db(figures.at(FREQUENCY, response, 100e3)) - figures.db(figures.at(FREQUENCY, response, 1e6)) == pytest.approx(0.96, abs=0.01)
+    assert figures.bandwidth(FREQUENCY, response) == pytest.approx(2e6 * np.sqrt((1 + 0.05 ** 2) / 10 ** (-0.3) - 1), rel=2e-3)
+    assert figures.bandwidth(FREQUENCY, response) < 2.05e6
+
+
+def test_without_shunt_takes_the_source_out():
+    own = 10 + 2j * np.pi * FREQUENCY * 5e-9
+    measured = 1 / (1 / own + 1 / 2e3 + 2j * np.pi * FREQUENCY * 2e-12)
+    assert np.allclose(figures.without_shunt(FREQUENCY, measured, 2e3, 2e-12), own, rtol=1e-9)
+    for resistance, capacitance in ((1e3, 2e-12), (2e3, 4e-12), (2e3, 0.0)):
+        assert abs(figures.without_shunt(FREQUENCY, measured, resistance, capacitance)[-1] - own[-1]) > 0.01 * abs(own[-1])
 
 
 def test_bandwidth_takes_the_first_fall_past_a_peak():
