@@ -4,10 +4,10 @@ Ardvane small-signal response, 10 MHz range
 
 * CORE UNDER XCORE
 * The same nesting as ardvane, so that the shared node sets reach the core.
-.subckt ardvane_split inp inn outp outn iref range_lo vdd vss
+.subckt ardvane_split inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
-Xcore inp inn outp outn iref range_lo vdd vss
+Xcore inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
 + ardvane_core
@@ -18,6 +18,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * SOURCE
 Iin inn inp dc 0 ac 1
@@ -25,7 +26,7 @@ Rsource inp inn 2k
 Csource inp inn 2p
 
 * FILTER WITH ITS BRANCHES ON AMMETERS
-Xdut inp inn outp outn iref range_lo vdd 0
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
 + outp outn rfbp rfbn rfbp rfbn
 + tiap tian chfp chfn rejp rejn vdd vdd
 + ardvane_split
@@ -47,6 +48,13 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+
 ac dec 100 100k 1g
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

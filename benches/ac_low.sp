@@ -7,13 +7,14 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * SOURCE
 Iin inn inp dc 0 ac 1
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k
@@ -26,6 +27,13 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+
 ac dec 100 100k 1g
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

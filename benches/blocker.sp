@@ -7,13 +7,14 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * 100 UA TONE AND THE BLOCKER
 Itone inn inp dc 0 sin(0 100u 1meg)
 Iblocker inn inp dc 0 sin(0 {blocker_ma*1m} {blocker_mhz*1meg})
 Rsource inp inn 2k
 Csource inp inn 2p
-Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k
@@ -29,8 +30,15 @@ Cloadn outn 0 2p
 .csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n}
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(inp) v(inn)
+.save v(outp) v(outn) v(inp) v(inn) v(cal_rc)
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+
 tran $&step_s 2.5u 0 $&step_s
 linearize v(outp) v(outn) v(inp) v(inn)
 let vout = v(outp) - v(outn)

@@ -7,6 +7,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * TWO 1 MA TONES
 Itone50 inn inp dc 0 ac 1 sin(0 1m 50meg)
@@ -14,7 +15,7 @@ Itone90 inn inp dc 0 sin(0 1m 90meg)
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k
@@ -27,8 +28,15 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(inp) v(inn)
+.save v(outp) v(outn) v(inp) v(inn) v(cal_rc)
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+
 ac dec 50 1meg 100meg
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

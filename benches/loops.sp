@@ -13,10 +13,10 @@ Ardvane loop gains by Tian's method, both ranges
 
 * CORE UNDER XCORE
 * The same nesting as ardvane, so that the shared node sets reach the core.
-.subckt ardvane_split inp inn outp outn iref range_lo vdd vss
+.subckt ardvane_split inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
-Xcore inp inn outp outn iref range_lo vdd vss
+Xcore inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
 + ardvane_core
@@ -27,13 +27,14 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * SOURCE
 Rsource inp inn 2k
 Csource inp inn 2p
 
 * FILTER WITH BOTH AMPLIFIER OUTPUTS BROKEN
-Xdut inp inn outp outn iref range_lo vdd 0
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + inp inn inp inn inp inn vdd vdd
 + ardvane_split
@@ -61,6 +62,18 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+alterparam range_level=1
+reset
+echo "trim_code_low = $&trim_applied"
+alterparam range_level=0
+reset
+
 set appendwrite
 foreach level 0 1
   foreach step 1 2 3 4 5 6 7 8

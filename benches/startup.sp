@@ -1,6 +1,6 @@
 Ardvane start-up: fast and slow supply ramps, late reference
 .include cells/ardvane.sp
-.param ramp=1u iref_delay=0
+.param ramp=1u iref_delay=0 range_level=0
 
 * SUPPLY, REFERENCE AND RANGE, AMPLIFIER SUPPLIES ON AMMETERS
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -9,12 +9,13 @@ Vrej vdd vdd_rej 0
 Iref vdd iref pwl(0 0 {iref_delay} 0 {iref_delay+100n} 10u)
 Vrange range 0 0
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * SOURCE
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo vdd 0
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
 + outp outn rfbp rfbn rfbp rfbn
 + inp inn inp inn inp inn vdd_tia vdd_rej
 + ardvane_core
@@ -26,8 +27,15 @@ Rloadn outn 0 10k
 Cloadn outn 0 2p
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.sump) v(xdut.sumn) v(rfbp) v(rfbn) i(vdd) i(vtia) i(vrej)
+.save v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.sump) v(xdut.sumn) v(rfbp) v(rfbn) i(vdd) i(vtia) i(vrej) v(cal_rc)
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+
 tran 5n 10u 0 5n
 linearize
 wrdata startup.txt v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.sump) v(xdut.sumn) v(rfbp) v(rfbn) i(vdd) i(vtia) i(vrej)

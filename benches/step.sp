@@ -7,13 +7,14 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+.include benches/calibration.inc
 
 * STEP WITH 1 NS EDGES
 Istep inn inp dc 0 pwl(0 0 100n 0 101n 0.4m)
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k
@@ -26,8 +27,20 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(cal_rc)
 .control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+alterparam range_level=1
+reset
+echo "trim_code_low = $&trim_applied"
+alterparam range_level=0
+reset
+
 tran 0.5n 700n 0 0.5n
 let vout = v(outp) - v(outn)
 wrdata step.txt vout

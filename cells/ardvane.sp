@@ -1,5 +1,5 @@
-.subckt ardvane inp inn outp outn iref range_lo vdd vss
-Xcore inp inn outp outn iref range_lo vdd vss
+.subckt ardvane inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
+Xcore inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + outp outn rfbp rfbn rfbp rfbn
 + inp inn inp inn inp inn vdd vdd
 + ardvane_core
@@ -8,12 +8,15 @@ Xcore inp inn outp outn iref range_lo vdd vss
 * The loop, branch and supply benches split the nets that ardvane joins: each
 * amplifier output from its network, each branch from the virtual ground, and
 * each amplifier's supply.
-.subckt ardvane_core inp inn outp outn iref range_lo vdd vss
+.subckt ardvane_core inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
 
 * RANGE AND BIAS
-Xdriver range_lo sel sel_b vdd vss range_driver
+Xdriver range_lo trim0 trim1 trim2 trim3 sel sel_b
++ ctia_on0 ctia_on1 ctia_on2 ctia_on3 ctia_off0 ctia_off1 ctia_off2 ctia_off3
++ ctia_low_on0 ctia_low_on1 ctia_low_on2 ctia_low_on3 ctia_low_off0 ctia_low_off1 ctia_low_off2 ctia_low_off3
++ vdd vss range_driver
 Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd vss bias
 
 * TIA
@@ -21,10 +24,41 @@ Xtia vg_tiap vg_tian tia_outp tia_outn outp outn vcm itia1 itia2 sel sel_b vdd_t
 
 XRtiap outn vg_tiap vss rppd w=2u l=3.645u b=0      $ 506 Ohm with contacts, gain centred
 XRtian outp vg_tian vss rppd w=2u l=3.645u b=0
-XCtiap outn ctp cap_cmim w=170.7u l=170.7u              $ 43.7 pF, centres the -3 dB point between ff_cold_highrc and ss_cold_lowrc
-XCtian outp ctn cap_cmim w=170.7u l=170.7u
+XCtiap outn ctp cap_cmim w=151.7u l=151.7u              $ 34.5 pF, 0.79 of the 43.7 pF nominal
+XCtian outp ctn cap_cmim w=151.7u l=151.7u
 XRzp ctp vg_tiap vss rsil w=2u l=2u b=0             $ 10 Ohm, damps the output zero
 XRzn ctn vg_tian vss rsil w=2u l=2u b=0
+
+* CTIA TRIM, 10 MHZ PART
+* Binary units of 0.032 of nominal, switched at the virtual ground. Each switch gives its unit
+* the time constant of Rz with CTIA at ss cold, so the units add no zero of their own.
+XCtrim0p outn ctrim0_p cap_cmim w=30.5u l=30.5u $ 1.40 pF
+XMtrim0sp vg_tiap ctia_on0 ctrim0_p vss sg13_lv_nmos w=60u l=0.13u ng=6 $ 295 Ohm at ss cold
+XMtrim0hp ctrim0_p ctia_off0 outn vss sg13_lv_nmos w=0.15u l=5u
+XCtrim0n outp ctrim0_n cap_cmim w=30.5u l=30.5u
+XMtrim0sn vg_tian ctia_on0 ctrim0_n vss sg13_lv_nmos w=60u l=0.13u ng=6
+XMtrim0hn ctrim0_n ctia_off0 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCtrim1p outn ctrim1_p cap_cmim w=43.2u l=43.2u $ 2.80 pF
+XMtrim1sp vg_tiap ctia_on1 ctrim1_p vss sg13_lv_nmos w=120u l=0.13u ng=12 $ 148 Ohm at ss cold
+XMtrim1hp ctrim1_p ctia_off1 outn vss sg13_lv_nmos w=0.15u l=5u
+XCtrim1n outp ctrim1_n cap_cmim w=43.2u l=43.2u
+XMtrim1sn vg_tian ctia_on1 ctrim1_n vss sg13_lv_nmos w=120u l=0.13u ng=12
+XMtrim1hn ctrim1_n ctia_off1 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCtrim2p outn ctrim2_p cap_cmim w=61.1u l=61.1u $ 5.59 pF
+XMtrim2sp vg_tiap ctia_on2 ctrim2_p vss sg13_lv_nmos w=240u l=0.13u ng=24 $ 74 Ohm at ss cold
+XMtrim2hp ctrim2_p ctia_off2 outn vss sg13_lv_nmos w=0.15u l=5u
+XCtrim2n outp ctrim2_n cap_cmim w=61.1u l=61.1u
+XMtrim2sn vg_tian ctia_on2 ctrim2_n vss sg13_lv_nmos w=240u l=0.13u ng=24
+XMtrim2hn ctrim2_n ctia_off2 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCtrim3p outn ctrim3_p cap_cmim w=86.4u l=86.4u $ 11.19 pF
+XMtrim3sp vg_tiap ctia_on3 ctrim3_p vss sg13_lv_nmos w=480u l=0.13u ng=48 $ 37 Ohm at ss cold
+XMtrim3hp ctrim3_p ctia_off3 outn vss sg13_lv_nmos w=0.15u l=5u
+XCtrim3n outp ctrim3_n cap_cmim w=86.4u l=86.4u
+XMtrim3sn vg_tian ctia_on3 ctrim3_n vss sg13_lv_nmos w=480u l=0.13u ng=48
+XMtrim3hn ctrim3_n ctia_off3 outp vss sg13_lv_nmos w=0.15u l=5u
 
 * HIGH-FREQUENCY SHUNT
 * Most of the shunt goes to ground, because the TIA's common-mode loop needs a loaded
@@ -70,17 +104,48 @@ XRfbn cfbn vg_rejn vss rsil w=4u l=0.5u b=0
 
 * LOW-RANGE BANKS
 * Each unit switches at its quiet end. An off unit's plate is held through a long device
-* that sel_b turns on, to the node that its switch serves or, for the twin-T and Cin units,
-* to the unit's own far plate. A Cin unit held to the summing node would hang its 24 pF on
-* the slow common-mode path through Rdc. Nothing is held from vcm, so no hold
-* loads the divider or charges a bank at start-up, and an off switch at a 0 V node never
-* sees a negative terminal.
-XCtiabp outn ctia_plate_p cap_cmim w=313.0u l=313.0u    $ 147 pF, set from the low-range sweep
-XMctiasp vg_tiap sel ctia_plate_p vss sg13_lv_nmos w=900u l=0.13u ng=90   $ 18 Ohm at ss cold
-XMctiahp ctia_plate_p sel_b vg_tiap vss sg13_lv_nmos w=0.15u l=5u             $ 140 kOhm or more
-XCtiabn outp ctia_plate_n cap_cmim w=313.0u l=313.0u
+* that sel_b turns on, to the node that its switch serves or, for the CTIA, twin-T and Cin
+* units, to the unit's own far plate. A CTIA unit held to the virtual ground would put its
+* hold across RTIA, and nine such holds cost 0.1 to 0.2 dB of gain. A Cin unit held to the
+* summing node would hang its 24 pF on the slow common-mode path through Rdc. Nothing is
+* held from vcm, so no hold loads the divider or charges a bank at start-up, and an off
+* switch at a 0 V node never sees a negative terminal.
+XCtiabp outn ctia_plate_p cap_cmim w=253.5u l=253.5u    $ 96.4 pF, 0.79 of the 122 pF bank set from the trimmed low-range sweep
+XMctiasp vg_tiap sel ctia_plate_p vss sg13_lv_nmos w=900u l=0.13u ng=90   $ 18 Ohm at ss cold, under the 20 Ohm bank rule
+XMctiahp ctia_plate_p sel_b outn vss sg13_lv_nmos w=0.15u l=5u             $ 140 kOhm or more
+XCtiabn outp ctia_plate_n cap_cmim w=253.5u l=253.5u
 XMctiasn vg_tian sel ctia_plate_n vss sg13_lv_nmos w=900u l=0.13u ng=90
-XMctiahn ctia_plate_n sel_b vg_tian vss sg13_lv_nmos w=0.15u l=5u
+XMctiahn ctia_plate_n sel_b outp vss sg13_lv_nmos w=0.15u l=5u
+
+* CTIA TRIM, LOW-RANGE BANK
+* Binary units of 0.032 of the bank, each switch with the time constant of the bank switch.
+XCltrim0p outn cltrim0_p cap_cmim w=51.0u l=51.0u $ 3.90 pF
+XMltrim0sp vg_tiap ctia_low_on0 cltrim0_p vss sg13_lv_nmos w=40u l=0.13u ng=4
+XMltrim0hp cltrim0_p ctia_low_off0 outn vss sg13_lv_nmos w=0.15u l=5u
+XCltrim0n outp cltrim0_n cap_cmim w=51.0u l=51.0u
+XMltrim0sn vg_tian ctia_low_on0 cltrim0_n vss sg13_lv_nmos w=40u l=0.13u ng=4
+XMltrim0hn cltrim0_n ctia_low_off0 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCltrim1p outn cltrim1_p cap_cmim w=72.1u l=72.1u $ 7.81 pF
+XMltrim1sp vg_tiap ctia_low_on1 cltrim1_p vss sg13_lv_nmos w=70u l=0.13u ng=7
+XMltrim1hp cltrim1_p ctia_low_off1 outn vss sg13_lv_nmos w=0.15u l=5u
+XCltrim1n outp cltrim1_n cap_cmim w=72.1u l=72.1u
+XMltrim1sn vg_tian ctia_low_on1 cltrim1_n vss sg13_lv_nmos w=70u l=0.13u ng=7
+XMltrim1hn cltrim1_n ctia_low_off1 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCltrim2p outn cltrim2_p cap_cmim w=102.0u l=102.0u $ 15.62 pF
+XMltrim2sp vg_tiap ctia_low_on2 cltrim2_p vss sg13_lv_nmos w=150u l=0.13u ng=15
+XMltrim2hp cltrim2_p ctia_low_off2 outn vss sg13_lv_nmos w=0.15u l=5u
+XCltrim2n outp cltrim2_n cap_cmim w=102.0u l=102.0u
+XMltrim2sn vg_tian ctia_low_on2 cltrim2_n vss sg13_lv_nmos w=150u l=0.13u ng=15
+XMltrim2hn cltrim2_n ctia_low_off2 outp vss sg13_lv_nmos w=0.15u l=5u
+
+XCltrim3p outn cltrim3_p cap_cmim w=144.3u l=144.3u $ 31.23 pF
+XMltrim3sp vg_tiap ctia_low_on3 cltrim3_p vss sg13_lv_nmos w=290u l=0.13u ng=29
+XMltrim3hp cltrim3_p ctia_low_off3 outn vss sg13_lv_nmos w=0.15u l=5u
+XCltrim3n outp cltrim3_n cap_cmim w=144.3u l=144.3u
+XMltrim3sn vg_tian ctia_low_on3 cltrim3_n vss sg13_lv_nmos w=290u l=0.13u ng=29
+XMltrim3hn cltrim3_n ctia_low_off3 outp vss sg13_lv_nmos w=0.15u l=5u
 
 XCfbbp rfbn cfb_plate_p cap_cmim w=316u l=316u      $ 150 pF
 XMcfbsp vg_rejp sel cfb_plate_p vss sg13_lv_nmos w=1800u l=0.13u ng=180  $ 9 Ohm at ss cold
@@ -136,4 +201,12 @@ Cwrfbp rfbp vss 60f
 Cwrfbn rfbn vss 60f
 Cwsel sel vss 200f
 Cwselb sel_b vss 50f
+Cwctia0 ctia_on0 vss 50f
+Cwctia1 ctia_on1 vss 50f
+Cwctia2 ctia_on2 vss 50f
+Cwctia3 ctia_on3 vss 50f
+Cwctialow0 ctia_low_on0 vss 50f
+Cwctialow1 ctia_low_on1 vss 50f
+Cwctialow2 ctia_low_on2 vss 50f
+Cwctialow3 ctia_low_on3 vss 50f
 .ends ardvane_core

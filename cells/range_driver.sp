@@ -1,4 +1,7 @@
-.subckt range_driver range_lo sel sel_b vdd vss
+.subckt range_driver range_lo trim0 trim1 trim2 trim3 sel sel_b
++ ctia_on0 ctia_on1 ctia_on2 ctia_on3 ctia_off0 ctia_off1 ctia_off2 ctia_off3
++ ctia_low_on0 ctia_low_on1 ctia_low_on2 ctia_low_on3 ctia_low_off0 ctia_low_off1 ctia_low_off2 ctia_low_off3
++ vdd vss
 
 * INPUT SCHMITT TRIGGER
 * The input has about 0.3 V of hysteresis so that a slow or noisy ramp on
@@ -24,5 +27,53 @@ XMNPRE sel_pre input_buf vss vss sg13_lv_nmos w=1u l=0.13u
 Cwire_pre sel_pre vss 5f                                           ; estimated wire load
 XMPSEL sel sel_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4         ; 22 ns into 25 pF at ss, 35 ns into 40 pF
 XMNSEL sel sel_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+
+* CTIA TRIM DECODE
+* The 10 MHz part of CTIA is in circuit in both ranges, so its units follow their bits alone.
+* A low-bank unit is on only while its bit and sel are both high, so that the low bank's trim
+* never loads the 10 MHz range. The off outputs drive the unit holds.
+XMPOFF0 ctia_off0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNOFF0 ctia_off0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPON0 ctia_on0 ctia_off0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNON0 ctia_on0 ctia_off0 vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWA0 ctia_low_off0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPLOWB0 ctia_low_off0 sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNLOWA0 ctia_low_off0 trim0 low_stack0 vss sg13_lv_nmos w=1u l=0.13u
+XMNLOWB0 low_stack0 sel vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWON0 ctia_low_on0 ctia_low_off0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNLOWON0 ctia_low_on0 ctia_low_off0 vss vss sg13_lv_nmos w=1u l=0.13u
+
+XMPOFF1 ctia_off1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNOFF1 ctia_off1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPON1 ctia_on1 ctia_off1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNON1 ctia_on1 ctia_off1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWA1 ctia_low_off1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPLOWB1 ctia_low_off1 sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNLOWA1 ctia_low_off1 trim1 low_stack1 vss sg13_lv_nmos w=1u l=0.13u
+XMNLOWB1 low_stack1 sel vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWON1 ctia_low_on1 ctia_low_off1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNLOWON1 ctia_low_on1 ctia_low_off1 vss vss sg13_lv_nmos w=1u l=0.13u
+
+XMPOFF2 ctia_off2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNOFF2 ctia_off2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPON2 ctia_on2 ctia_off2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNON2 ctia_on2 ctia_off2 vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWA2 ctia_low_off2 trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPLOWB2 ctia_low_off2 sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNLOWA2 ctia_low_off2 trim2 low_stack2 vss sg13_lv_nmos w=1u l=0.13u
+XMNLOWB2 low_stack2 sel vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWON2 ctia_low_on2 ctia_low_off2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNLOWON2 ctia_low_on2 ctia_low_off2 vss vss sg13_lv_nmos w=1u l=0.13u
+
+XMPOFF3 ctia_off3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNOFF3 ctia_off3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPON3 ctia_on3 ctia_off3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNON3 ctia_on3 ctia_off3 vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWA3 ctia_low_off3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPLOWB3 ctia_low_off3 sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNLOWA3 ctia_low_off3 trim3 low_stack3 vss sg13_lv_nmos w=1u l=0.13u
+XMNLOWB3 low_stack3 sel vss vss sg13_lv_nmos w=1u l=0.13u
+XMPLOWON3 ctia_low_on3 ctia_low_off3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNLOWON3 ctia_low_on3 ctia_low_off3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 .ends range_driver

@@ -18,13 +18,14 @@ Receiver" (Texas A&M University, 2009), chapter III.
 Block diagram
 -------------
 
-One side is drawn; the other mirrors it. Values in parentheses are the low-range banks.
+One side is drawn; the other mirrors it. Values in parentheses are the low-range banks. Both
+CTIA values are nominal, at trim code 6; each part runs from 0.79 to 1.27 of it.
 
 ::
 
                         RTIA 506 Ohm
                +-----------/\/\/\-----------+
-               | CTIA 43.7 pF (+147 pF)  Rz |
+               | CTIA 43.7 pF (+122 pF)  Rz |
                +------||------------/\/\----+
                |                            |
     inp o--+---+------| tia_opamp |---------+------o outn
@@ -43,7 +44,8 @@ One side is drawn; the other mirrors it. Values in parentheses are the low-range
                        Rfb 3 Ohm   Cfb 50 pF (+150 pF)
 
     bias: iref 10 uA in, VCM = 0.463 vdd, first stages halved in the low range
-    range_driver: range_lo in, sel and sel_b out to every bank and to bias
+    range_driver: range_lo in, sel and sel_b out to every bank and to bias;
+                  trim0 to trim3 in, one switch drive for each CTIA trim unit
 
 Pins
 ----
@@ -71,6 +73,10 @@ Pins
      - input
      - 0 or vdd, static
      - high selects the 2.5 MHz range
+   * - trim0 to trim3
+     - input
+     - 0 or vdd, static
+     - CTIA trim code from the receiver's RC calibration, trim3 the largest step
    * - vdd
      - supply
      - 1.08 to 1.32 V

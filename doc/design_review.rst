@@ -6,7 +6,10 @@ concrete cases by hand at the worst corners and reported the faults that they co
 A second reading of the plan later added two cases on the bias and on start-up (rows 12
 and 13). Once the first cut met every row on the schematic, its netlists and waveforms were
 read again, and the plan for the drawn core and the model was reviewed by an engineer who
-had no part in it (rows 14 to 19). Each serious case is covered by a bench row, a check or a
+had no part in it (rows 14 to 19). The landed filter and the plan for the trim, the wide
+range and the offset loop were reviewed in the same way (rows 22 to 27 so far; the findings
+on the wide range and the offset loop come with those parts and stand in
+``signoff/pending`` until then). Each serious case is covered by a bench row, a check or a
 test in this repository.
 
 .. list-table::
@@ -38,7 +41,9 @@ test in this repository.
      - The 10 MHz product of two 1 mA tones reaches 3.7 uA (5.2 uA cold) through weak-
        inversion input pairs.
      - serious
-     - Input impedance of 12 Ohm or less at 50 and 90 MHz, input pairs at gm/Id of 12 or less.
+     - Input impedance of 12 Ohm or less at 50 and 90 MHz, which keeps the tone swing at the
+       inputs small. The input pairs were not held to gm/Id of 12 or less: the later review
+       read them at about 25 and 21 at ss cold, and the row is met at that density.
      - Row ``im3`` at every corner; the im3 bench prints the tone swing at the inputs.
    * - 4
      - Low range loses phase margin when the bias halves while the banks load the outputs.
@@ -171,3 +176,52 @@ test in this repository.
        on the warning.
      - ``tests/test_model.py`` compiles the TIA model and holds its two-port to the element
        equations.
+   * - 22
+     - The band edge was taken against the 1 MHz gain, which in the low range lies 0.6 to
+       1.5 dB below the passband, so the low range read 2.12 to 3.00 MHz where it was 1.57
+       to 2.63 MHz, and ff_cold_highrc read above 8 MHz where it was 7.98.
+     - serious
+     - The -3 dB point is taken against the gain at 100 kHz in both ranges.
+     - Rows ``bw``, ``bw_mismatch`` and ``bw_low`` at every corner;
+       ``tests/test_figures.py`` reads a 2 MHz pole, whose 1 MHz gain lies 1 dB down, as
+       2.0 MHz and not 2.45.
+   * - 23
+     - Untrimmed, the RC spread fills the band-edge window (1.61 of 1.625 in the 10 MHz range,
+       1.68 of 1.65 in the low range), so no centring holds both ends.
+     - serious
+     - A 4-bit binary CTIA trim in each CTIA part, set from a replica RC by the receiver's
+       calibration, which every bench emulates before its own analysis.
+     - Every bench prints ``trim_code``; rows ``bw``, ``bw_low`` and ``bw_mismatch`` with
+       the code that the calibration picks, the replica drawn with each mismatch sample.
+   * - 24
+     - A code that restores RTIA times CTIA over-corrects, because the band edge moves 1.0 to
+       1.6 times as fast as CTIA.
+     - serious
+     - A code map fitted from simulation for each range (``scripts/trim_map.py`` from the
+       trim bench at the seven corners).
+     - The trim bench prints the band edge at every code in both ranges; the fit and the
+       trimmed edges are in the datasheet, and ``tests/test_trim.py`` recovers a known map.
+   * - 25
+     - Trim units of one range load another: with every unit on its bit alone, code 7 puts
+       33 pF of low-bank units beside the 44 pF CTIA in the 10 MHz range.
+     - serious
+     - Each low-bank trim switch is driven by its bit and sel together, decoded by static
+       gates in range_driver.
+     - Own rows ``trim_span`` and ``trim_span_low`` (band edge at code 0 over code 15 in each
+       range) at every corner, and the trim bench fails when a code step does not lower the
+       edge.
+   * - 26
+     - The macromodels cannot clip, so the compression stretch row cannot fail on them.
+     - serious
+     - A smooth rail limit at each model output, fitted from a large-swing run.
+     - ``make blocker-transistors`` runs the 5 mA blocker at 20 and 50 MHz on the
+       transistors beside ``make sweeps`` on the model; the datasheet records both.
+   * - 27
+     - Smaller findings on the landed cells: the TIA's low-range Miller switch was the bank's
+       Rc, the rejamp CMFB tails keep 7 mV of saturation margin at ss_cold_lowrc, the zin
+       figure kept the source in parallel, row 3 above claimed gm/Id of 12, and the drawn
+       rejamp is not balanced in its top devices, current sources and input wiring.
+     - minor
+     - The zin figure takes the source out and row 3 is corrected. The Miller bank, the CMFB
+       tails and the drawn balance are given under Open findings below.
+     - ``tests/test_figures.py`` takes a known source out of a known impedance.

@@ -48,6 +48,21 @@ def branch_admittances(frequency, vectors, points):
     return admittances
 
 
+TRIM_CODES = 16
+
+
+def trim(folder):
+    """Band edge at every trim code in both ranges, and how far the code moves it."""
+    frequency, vectors = read_ac(folder / "trim.txt", ("vout",), sweeps=2 * TRIM_CODES)
+    for level, suffix in ((0, ""), (1, "_low")):
+        edges = [figures.bandwidth(frequency, vectors["vout"][level * TRIM_CODES + code]) for code in range(TRIM_CODES)]
+        for code, edge in enumerate(edges):
+            _show(f"bw{suffix}_code{code}_mhz", edge / 1e6)
+        if np.any(np.diff(edges) >= 0):
+            raise BenchDataError(f"the band edge{suffix.replace('_', ' in the ')} range does not fall at every code step")
+        _show(f"trim_span{suffix}", edges[0] / edges[-1])
+
+
 def noise(folder):
     path = folder / "noise_totals.txt"
     if not path.is_file():
@@ -215,7 +230,7 @@ def startup(folder):
 
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "noise": noise, "im3": im3,
-           "function": function, "loops": loops, "step": step, "startup": startup}
+           "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim}
 
 
 def main(argv):

@@ -1,0 +1,56 @@
+Ardvane band edge at every trim code, both ranges
+.include cells/ardvane.sp
+.param range_level=0
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 {range_level*vdd}
+Rrange range range_lo 1k
+.include benches/calibration.inc
+
+* SOURCE
+Iin inn inp dc 0 ac 1
+Rsource inp inn 2k
+Csource inp inn 2p
+
+Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
+
+* LOAD
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+.include benches/nodeset.inc
+
+.control
+* CALIBRATION
+ac lin 1 $&cal_hz $&cal_hz
+let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
+let replica_tau_ns = replica_tau * 1e9
+echo "replica_tau_ns = $&replica_tau_ns"
+alterparam replica_tau = $&replica_tau
+reset
+echo "trim_code = $&trim_applied"
+alterparam range_level=1
+reset
+echo "trim_code_low = $&trim_applied"
+
+* EVERY CODE IN BOTH RANGES
+* The calibrated code is overridden here, one code at a time.
+set appendwrite
+foreach level 0 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam range_level=$level
+    alterparam trim_code=$code
+    reset
+    ac dec 40 100k 100meg
+    let vout = v(outp) - v(outn)
+    wrdata trim.txt vout
+  end
+end
+.endc
+.end

@@ -19,7 +19,7 @@ One side is drawn; the other mirrors it.
 ```
                      RTIA 506 Ohm
             +-----------/\/\/\-----------+
-            | CTIA 43.7 pF (+147 pF)  Rz |
+            | CTIA 43.7 pF (+122 pF)  Rz |
             +------||------------/\/\----+
             |                            |
  inp o--+---+------| tia_opamp |---------+------o outn
@@ -38,11 +38,14 @@ One side is drawn; the other mirrors it.
                     Rfb 3 Ohm   Cfb 50 pF (+150 pF)
 
  bias: iref 10 uA in, VCM = 0.463 vdd, first stages halved in the low range
- range_driver: range_lo in, sel and sel_b out to every bank and to bias
+ range_driver: range_lo in, sel and sel_b out to every bank and to bias;
+               trim0 to trim3 in, one switch drive for each CTIA trim unit
 ```
 
 Values in parentheses are the low-range banks, switched in by NMOS switches at each unit's
-quiet end. Cin, Cx and the twin-T capacitors have banks too.
+quiet end. Cin, Cx and the twin-T capacitors have banks too. Both CTIA values are nominal:
+each CTIA part is a fixed 0.79 of it and four binary trim units of 0.032, set by trim0 to
+trim3.
 
 ## Results
 
@@ -196,6 +199,7 @@ at every corner, from the node sets in `benches/nodeset.inc`.
 | outp, outn | output | VCM, 0.2 V peak a side for a 0.4 mA step | differential output voltage |
 | iref | input | 10 uA into the pin | reference current from the receiver's bandgap |
 | range_lo | input | 0 or vdd | high selects the 2.5 MHz range |
+| trim0 to trim3 | input | 0 or vdd | CTIA trim code from the receiver's RC calibration, trim3 the largest step |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | also the substrate |
 
