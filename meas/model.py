@@ -19,6 +19,7 @@ AMPLIFIERS = {
         "module": "tia_opamp_macro",
         "twoport": "benches/tia_twoport.sp",
         "limits": "benches/tia_limits.sp",
+        "swing": "benches/tia_swing.sp",
         "stage_nodes": ("stage1n", "stage1p"),
         "fixed": {"cc": 3e-12, "rz": 200.0},
         "guess": {"gm1": 10e-3, "g1": 0.3e-3, "c1": 5e-12, "cf": 0.2e-12, "gm2": 90e-3, "g2": 2e-3, "c2": 5e-12},
@@ -28,6 +29,7 @@ AMPLIFIERS = {
         "module": "rejamp_macro",
         "twoport": "benches/rejamp_twoport.sp",
         "limits": "benches/rejamp_limits.sp",
+        "swing": "benches/rejamp_swing.sp",
         "stage_nodes": ("drive_p", "drive_n"),
         "fixed": {"cc": 1.6e-12, "rz": 400.0},
         "guess": {"gm1": 5e-3, "g1": 0.1e-3, "c1": 4e-12, "cf": 0.2e-12, "gm2": 100e-3, "g2": 2e-3, "c2": 5e-12},
@@ -35,9 +37,20 @@ AMPLIFIERS = {
 }
 UNITS = {"gm1": (1e3, "ms"), "g1": (1e6, "us"), "c1": (1e12, "pf"), "cc": (1e12, "pf"), "rz": (1, "ohm"),
          "cf": (1e12, "pf"), "gm2": (1e3, "ms"), "g2": (1e6, "us"), "c2": (1e12, "pf"), "cin": (1e12, "pf"),
-         "isrc1": (1e6, "ua"), "isnk1": (1e6, "ua"), "isrc2": (1e3, "ma"), "isnk2": (1e3, "ma")}
+         "isrc1": (1e6, "ua"), "isnk1": (1e6, "ua"), "isrc2": (1e3, "ma"), "isnk2": (1e3, "ma"),
+         "headroom_vdd": (1e3, "mv"), "headroom_vss": (1e3, "mv"), "soft_vdd": (1e3, "mv"), "soft_vss": (1e3, "mv")}
 AC_VECTORS = ("vout", "vin", "tia", "chf", "rej")
 POINTS = (40e6, 50e6, 90e6)
+
+# RAIL LIMIT
+# The pull ramps of the swing decks, without their first 5 ns and their release. In the first window outp
+# sits on vdd and outn on vss, in the second the other way round.
+SWING_VECTORS = ("vdd", "outp", "outn", "vcm", "ioutp", "ioutn")
+SWING_WINDOWS = ((55e-9, 89e-9), (145e-9, 179e-9))
+SHARE_RANGE = (-0.5, 0.8)
+SHARE_SPAN = 0.1
+SETTLED_SLOPE = 10e6
+LARGEST_RESIDUAL = 10e-3
 SCHEMATIC_CELLS = ("cells/bias.sp", "cells/range_driver.sp")
 
 
@@ -159,6 +172,10 @@ def characterise(name, header, netlist, folder):
     compose(amplifier["limits"], [header, probe], run)
     limits = stage_limits(simulate(run, "limits.txt"))
 
+    run = folder / f"{amplifier['short']}_swing"
+    compose(amplifier["swing"], [header, netlist], run)
+    rails = rail_limits(simulate(run, "swing.txt"), elements["g2"], limits["isrc2"], limits["isnk2"])
+
     # The fitted gm1 is an effective value, and the first-stage current in the model is not the
     # drawn stage's. Its limits are scaled so that the model's first stage runs out at the same
     # input swing as the transistors'. The output current is a port current and keeps its limits.
@@ -168,6 +185,7 @@ def characterise(name, header, netlist, folder):
     elements.update(limits)
     elements["isrc1"] *= scale
     elements["isnk1"] *= scale
+    elements.update(rails)
     return elements, error21, error22
 
 
@@ -196,6 +214,67 @@ def stage_limits(path):
         if not value > 0:
             raise BenchDataError(f"{path}: the stage current {key} is {value:g} A, so the stage does not respond")
     return limits
+
+
+def room_over_soft(share):
+    """Inverse of the model's room function: (room - headroom) / soft at which a device gives this share of its current."""
+    share = np.asarray(share, dtype=float)
+    if np.any(np.abs(share) >= 1):
+        raise BenchDataError("a device share of 1 or more has no room")
+    return share / (1 - share**4) ** 0.25
+
+
+def rail_limits(path, g2, isrc2, isnk2):
+    """Headroom and softness at each rail from the swing run.
+
+    While the inputs are overdriven, an output's device gives the pin current plus what the
+    model's own g2 draws towards vcm, as a share of the stage limit. The model makes the room
+    to the rail linear in room_over_soft(share), with the headroom as its intercept and the
+    softness as its slope. Each output is fitted on its own, and each figure is the mean of
+    both outputs.
+    """
+    time, waves = read_tran(path, SWING_VECTORS)
+    fits = {"vdd": [], "vss": []}
+    for (start, stop), (high, low) in zip(SWING_WINDOWS, (("outp", "outn"), ("outn", "outp"))):
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 20:
+            raise BenchDataError(f"{path} holds too few points from {start * 1e9:g} to {stop * 1e9:g} ns")
+        for rail, side in (("vdd", high), ("vss", low)):
+            output = waves[side][window]
+            if np.max(np.abs(np.gradient(output, time[window]))) > SETTLED_SLOPE:
+                raise BenchDataError(f"{path}: {side} still slews from {start * 1e9:g} to {stop * 1e9:g} ns")
+            drawn = waves[f"i{side}"][window] + g2 * (output - waves["vcm"][window])
+            if rail == "vdd":
+                room, share = waves["vdd"][window] - output, drawn / isrc2
+            else:
+                room, share = output, -drawn / isnk2
+            kept = (share > SHARE_RANGE[0]) & (share < SHARE_RANGE[1])
+            if np.count_nonzero(kept) < 20 or np.ptp(share[kept]) < SHARE_SPAN:
+                raise BenchDataError(f"{path}: {side} on {rail} does not move along its device's current")
+            x = room_over_soft(share[kept])
+            soft, headroom = np.polyfit(x, room[kept], 1)
+            residual = np.max(np.abs(room[kept] - headroom - soft * x))
+            if not soft > 0 or residual > LARGEST_RESIDUAL:
+                raise BenchDataError(f"{path}: no rail limit fits {side} on {rail} "
+                                     f"(softness {soft * 1e3:.3g} mV, residual {residual * 1e3:.3g} mV)")
+            fits[rail].append((headroom, soft))
+
+    fitted = {}
+    for rail, pair in fits.items():
+        fitted[f"headroom_{rail}"] = float(np.mean([headroom for headroom, _ in pair]))
+        fitted[f"soft_{rail}"] = float(np.mean([soft for _, soft in pair]))
+    return fitted
+
+
+def swing_error(transistors, macromodel):
+    """Largest difference of either output between two swing runs over the fit windows."""
+    time, measured = read_tran(transistors, SWING_VECTORS)
+    model_time, modelled = read_tran(macromodel, SWING_VECTORS)
+    window = np.zeros(time.shape, dtype=bool)
+    for start, stop in SWING_WINDOWS:
+        window |= (time >= start) & (time <= stop)
+    return max(float(np.max(np.abs(np.interp(time[window], model_time, modelled[side]) - measured[side][window])))
+               for side in ("outp", "outn"))
 
 
 # FILTER
@@ -245,6 +324,13 @@ def main():
             _show(f"g_{key}_{source}_ms", admittance.real * 1e3)
             _show(f"b_{key}_{source}_ms", admittance.imag * 1e3)
     _show("rejection_50mhz_db", figures.rejection_db(model_frequency, model["vout"], 50e6))
+
+    # SWING, TRANSISTORS AND MODEL
+    for amplifier in AMPLIFIERS.values():
+        run = folder / f"{amplifier['short']}_swing_model"
+        compose(amplifier["swing"], [header, model_netlist], run, macromodels=True)
+        _show(f"{amplifier['short']}_swing_error_mv",
+              1e3 * swing_error(folder / f"{amplifier['short']}_swing" / "swing.txt", simulate(run, "swing.txt")))
 
     # COMPRESSION ON THE MODEL
     quiet, _, _ = tone_gain_dbohm(header, model_netlist, folder / "model_quiet", 0)

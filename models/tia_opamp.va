@@ -28,6 +28,12 @@ module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2
     parameter real isrc2 = 19.1m from (0:inf);   // largest current the output sources
     parameter real isnk2 = 16.7m from (0:inf);   // largest current the output sinks
 
+    // RAIL LIMIT
+    parameter real headroom_vdd = -14.3m from (-inf:inf);  // output level below vdd where the push current runs out
+    parameter real headroom_vss = -24.3m from (-inf:inf);  // output level above vss where the pull current runs out
+    parameter real soft_vdd = 168m from (0:inf);        // room over which the push current bends into its full value
+    parameter real soft_vss = 194m from (0:inf);        // the same for the pull current
+
     // PINS
     parameter real cin = 1.8p from [0:inf);      // input capacitance, each side
     parameter real gcm = 1 from (0:inf);         // holds the output common mode at vcm
@@ -45,7 +51,30 @@ module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2
         end
     endfunction
 
-    real vid, vocm;
+    // The share of its current that an output device can give with the given room to its rail.
+    // It grows as a device in triode does, bends into the full current once the room passes soft,
+    // and turns negative past the limit, so the device then holds the output back.
+    analog function real room;
+        input margin, soft;
+        real margin, soft;
+        begin
+            room = (margin / soft) / pow(1 + pow(margin / soft, 4), 0.25);
+        end
+    endfunction
+
+    // A first-stage node stops where its stage runs out of current, three times the swing that
+    // turns the output stage fully on each way. Unbounded, it winds up to volts while an output
+    // sits on a rail and recovers far later than the transistors do.
+    analog function real node_limit;
+        input level, reach_up, reach_down, source, sink;
+        real level, reach_up, reach_down, source, sink, ratio;
+        begin
+            ratio = (level >= 0) ? level / reach_up : level / reach_down;
+            node_limit = ((level >= 0) ? source : sink) * ratio * pow(ratio * ratio, 4);
+        end
+    endfunction
+
+    real vid, vocm, ioutp, ioutn, pushp, pushn;
 
     analog begin
         vid = V(inp, inn);
@@ -57,6 +86,9 @@ module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2
         I(vss, stage1n) <+ stage_current(gm1 * vid / 2, isrc1, isnk1);
         I(stage1p, vss) <+ g1 * V(stage1p, vss) + c1 * ddt(V(stage1p, vss));
         I(stage1n, vss) <+ g1 * V(stage1n, vss) + c1 * ddt(V(stage1n, vss));
+        // A rising node turns the output's pull on, a falling one its push.
+        I(stage1p, vss) <+ node_limit(V(stage1p, vss), 3 * isnk2 / gm2, 3 * isrc2 / gm2, isrc1, isnk1);
+        I(stage1n, vss) <+ node_limit(V(stage1n, vss), 3 * isnk2 / gm2, 3 * isrc2 / gm2, isrc1, isnk1);
 
         // COMPENSATION
         I(stage1p, compp) <+ V(stage1p, compp) / rz;
@@ -66,15 +98,24 @@ module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2
         I(stage1p, outp) <+ cf * ddt(V(stage1p, outp));
         I(stage1n, outn) <+ cf * ddt(V(stage1n, outn));
 
-        // SECOND STAGE
-        I(vss, outp) <+ stage_current(-gm2 * V(stage1p, vss), isrc2, isnk2);
-        I(vss, outn) <+ stage_current(-gm2 * V(stage1n, vss), isrc2, isnk2);
+        // SECOND STAGE WITH THE COMMON-MODE HOLD
+        // The common-mode current runs through the output devices, so it shares their limits.
+        ioutp = stage_current(-gm2 * V(stage1p, vss) - gcm * (vocm - V(vcm, vss)), isrc2, isnk2);
+        ioutn = stage_current(-gm2 * V(stage1n, vss) - gcm * (vocm - V(vcm, vss)), isrc2, isnk2);
         I(outp, vss) <+ g2 * V(outp, vcm) + c2 * ddt(V(outp, vss));
         I(outn, vss) <+ g2 * V(outn, vcm) + c2 * ddt(V(outn, vss));
 
-        // COMMON MODE AND PINS
-        I(outp, vss) <+ gcm * (vocm - V(vcm, vss));
-        I(outn, vss) <+ gcm * (vocm - V(vcm, vss));
+        // RAIL LIMIT
+        // The stage current splits smoothly into a push and a pull part, and each part fades as
+        // the output nears its own rail. The split is even below a microampere.
+        pushp = (ioutp + sqrt(ioutp * ioutp + 1e-12)) / 2;
+        pushn = (ioutn + sqrt(ioutn * ioutn + 1e-12)) / 2;
+        I(vss, outp) <+ pushp * room(V(vdd, outp) - headroom_vdd, soft_vdd)
+            + (ioutp - pushp) * room(V(outp, vss) - headroom_vss, soft_vss);
+        I(vss, outn) <+ pushn * room(V(vdd, outn) - headroom_vdd, soft_vdd)
+            + (ioutn - pushn) * room(V(outn, vss) - headroom_vss, soft_vss);
+
+        // PINS
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
         I(ibias1, vss) <+ gbias * V(ibias1, vss);

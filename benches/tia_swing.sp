@@ -1,0 +1,56 @@
+TIA outputs driven toward both rails, 10 MHz range
+.include cells/bias.sp
+.include cells/range_driver.sp
+.param pull=8m
+
+* SUPPLY, REFERENCE AND RANGE
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+Vrange range 0 0
+Rrange range range_lo 1k
+Xdriver range_lo sel sel_b vdd 0 range_driver
+Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd 0 bias
+
+* AMPLIFIER ON OUTPUT AMMETERS
+Xdut inp inn poutp poutn poutp poutn vcm itia1 itia2 sel sel_b vdd 0 tia_opamp
+Vmeteroutp poutp outp 0
+Vmeteroutn poutn outn 0
+
+* FEEDBACK NETWORK AND LOAD
+XRtiap outn inp 0 rppd w=2u l=3.645u b=0
+XRtian outp inn 0 rppd w=2u l=3.645u b=0
+XCtiap outn ctp cap_cmim w=170.7u l=170.7u
+XCtian outp ctn cap_cmim w=170.7u l=170.7u
+XRzp ctp inp 0 rsil w=2u l=2u b=0
+XRzn ctn inn 0 rsil w=2u l=2u b=0
+Rloadp outp 0 10k
+Cloadp outp 0 2p
+Rloadn outn 0 10k
+Cloadn outn 0 2p
+
+* INPUT OVERDRIVE
+* 0.4 V each way sends one output to each rail, through coupling capacitors that keep the
+* operating point. The second half reverses it, so each output meets both rails.
+Ccouplep inp drivep 1
+Ccouplen inn driven 1
+Vdrivep drivep 0 pwl(0 0 10n 0 11n 0.2 100n 0.2 101n -0.2)
+Vdriven driven 0 pwl(0 0 10n 0 11n -0.2 100n -0.2 101n 0.2)
+
+* PULL AWAY FROM THE RAILS
+* Each ramp draws the output away from the rail that it sits on, so the output moves along the
+* current that the driven device can give. The runs stay short because the output NMOS gates
+* are AC coupled and drift back over a microsecond.
+Ipullp outp 0 pwl(0 0 50n 0 90n {pull} 91n 0 140n 0 180n {-pull} 181n 0)
+Ipulln outn 0 pwl(0 0 50n 0 90n {-pull} 91n 0 140n 0 180n {pull} 181n 0)
+
+* START NEAR VCM
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(outp) v(outn) v(vcm) i(vmeteroutp) i(vmeteroutn)
+.control
+tran 0.1n 190n 0 0.1n
+linearize v(vdd) v(outp) v(outn) v(vcm) i(vmeteroutp) i(vmeteroutn)
+wrdata swing.txt v(vdd) v(outp) v(outn) v(vcm) i(vmeteroutp) i(vmeteroutn)
+.endc
+.end
