@@ -76,8 +76,8 @@ device can give with the room left to its own rail, x / (1 + x^4)^(1/4) with
 x = (room - headroom) / soft. The share grows linearly near the rail, as a device in triode does,
 reaches the full current well away from it, and turns negative past the rail, so the device then
 holds the output back. Each first-stage node stops at three times the swing that turns the output
-stage fully on. Unbounded, it wound up to about 10 V in rejamp while an output sat on a rail and
-recovered over hundreds of nanoseconds, far later than the transistors.
+stage fully on. Unbounded, it would wind up to isrc1 / g1, about 10 V in rejamp, while an output
+sits on a rail, and recover far later than the transistors.
 
 The bench model fits headroom and soft from a swing run of each amplifier in its own feedback
 network with its real load (``benches/tia_swing.sp`` and ``benches/rejamp_swing.sp``). The inputs
@@ -89,8 +89,14 @@ Each output is fitted on its own and the two are averaged. The fit fails when an
 slews, covers less than a tenth of its device's current, or leaves a residual above 10 mV. The
 swing error is the largest difference of either output between the transistors' swing run and
 the model's over the fit windows. In rejamp it comes from the output rising onto vdd with Cfb
-as its load, which the model brings there later than the transistors do. The first stage keeps
-its limit function with no third-order term.
+as its load, which the model brings there later than the transistors do.
+
+The 5 mA blocker at 20 MHz asks the TIA for more swing than the rails allow, and there the model
+now compresses the 1 MHz gain as the transistors do, by somewhat less (table below). The first
+stage keeps its limit function with no third-order term, since neither the limit run nor the
+swing run holds a moderate drive to fit one from. With the rail limit and the bounded
+first-stage nodes, the model's input impedance under the 5 mA, 50 MHz blocker comes within 3% of
+the transistors', where the earlier model overstated it by 20%.
 """
 
 
