@@ -40,10 +40,15 @@ XCC1 comp_p outp cap_cmim w=44.7u l=44.7u ; 3 pF, scaled with the pair gm
 XCC2 comp_n outn cap_cmim w=44.7u l=44.7u
 
 * LOW RANGE MILLER BANK
-XMS1 stage1n sel bank_p vss sg13_lv_nmos w=10u l=0.13u ng=1 ; its on resistance is the bank's Rc, narrow for the low-range margin
-XMS2 stage1p sel bank_n vss sg13_lv_nmos w=10u l=0.13u ng=1
-XMH1 stage1n sel_b bank_p vss sg13_lv_nmos w=0.15u l=10u ng=1 ; holds the off plate, well above 100 kOhm
-XMH2 stage1p sel_b bank_n vss sg13_lv_nmos w=0.15u l=10u ng=1
+* The switch sits at the first-stage node, which swings least but lies one PMOS Vsg below vdd,
+* so its gate sees only 0.47 to 0.60 V. At L 0.3 um the lower threshold more than pays for the
+* longer channel, and the switch keeps to 120 to 210 Ohm where L 0.13 um gives 0.3 to 0.8 kOhm.
+XMS1 stage1n sel bank_switch_p vss sg13_lv_nmos w=40u l=0.3u ng=4 ; 3 to 6% of XRCS1
+XMS2 stage1p sel bank_switch_n vss sg13_lv_nmos w=40u l=0.3u ng=4
+XMH1 stage1n sel_b bank_switch_p vss sg13_lv_nmos w=0.15u l=10u ng=1 ; holds the off plate, well above 100 kOhm
+XMH2 stage1p sel_b bank_switch_n vss sg13_lv_nmos w=0.15u l=10u ng=1
+XRCS1 bank_switch_p bank_p vss rppd w=1u l=17u b=0 ; 4.5 kOhm, since a larger Rc costs the rejamp loop its margin
+XRCS2 bank_switch_n bank_n vss rppd w=1u l=17u b=0
 XCS1 bank_p outp cap_cmim w=55.4u l=55.4u ; 4.6 pF for the fourfold output load
 XCS2 bank_n outn cap_cmim w=55.4u l=55.4u
 
