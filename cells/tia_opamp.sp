@@ -86,6 +86,10 @@ Cwire_stage1n stage1n vss 20f ; estimated wire load
 Cwire_stage1p stage1p vss 20f ; estimated wire load
 Cwire_outp outp vss 30f ; estimated wire load
 Cwire_outn outn vss 30f ; estimated wire load
+Cwire_bank_switch_p bank_switch_p vss 5f ; estimated wire load
+Cwire_bank_switch_n bank_switch_n vss 5f ; estimated wire load
+Cwire_bank_p bank_p vss 10f ; estimated wire load
+Cwire_bank_n bank_n vss 10f ; estimated wire load
 Cwire_tail tail vss 30f ; estimated wire load
 Cwire_pair_n pair_n vss 15f ; estimated wire load
 Cwire_pair_p pair_p vss 15f ; estimated wire load
