@@ -110,40 +110,40 @@ XRfbn cfbn vg_rejn vss rsil w=4u l=0.5u b=0
 * summing node would hang its 24 pF on the slow common-mode path through Rdc. Nothing is
 * held from vcm, so no hold loads the divider or charges a bank at start-up, and an off
 * switch at a 0 V node never sees a negative terminal.
-XCtiabp outn ctia_plate_p cap_cmim w=253.5u l=253.5u    $ 96.4 pF, 0.79 of the 122 pF bank set from the trimmed low-range sweep
+XCtiabp outn ctia_plate_p cap_cmim w=240.7u l=240.7u    $ 86.9 pF, 0.79 of the 110 pF bank set from the trimmed low-range sweep
 XMctiasp vg_tiap sel ctia_plate_p vss sg13_lv_nmos w=900u l=0.13u ng=90   $ 18 Ohm at ss cold, under the 20 Ohm bank rule
 XMctiahp ctia_plate_p sel_b outn vss sg13_lv_nmos w=0.15u l=5u             $ 140 kOhm or more
-XCtiabn outp ctia_plate_n cap_cmim w=253.5u l=253.5u
+XCtiabn outp ctia_plate_n cap_cmim w=240.7u l=240.7u
 XMctiasn vg_tian sel ctia_plate_n vss sg13_lv_nmos w=900u l=0.13u ng=90
 XMctiahn ctia_plate_n sel_b outp vss sg13_lv_nmos w=0.15u l=5u
 
 * CTIA TRIM, LOW-RANGE BANK
 * Binary units of 0.032 of the bank, each switch with the time constant of the bank switch.
-XCltrim0p outn cltrim0_p cap_cmim w=51.0u l=51.0u $ 3.90 pF
+XCltrim0p outn cltrim0_p cap_cmim w=48.4u l=48.4u $ 3.52 pF
 XMltrim0sp vg_tiap ctia_low_on0 cltrim0_p vss sg13_lv_nmos w=40u l=0.13u ng=4
 XMltrim0hp cltrim0_p ctia_low_off0 outn vss sg13_lv_nmos w=0.15u l=5u
-XCltrim0n outp cltrim0_n cap_cmim w=51.0u l=51.0u
+XCltrim0n outp cltrim0_n cap_cmim w=48.4u l=48.4u
 XMltrim0sn vg_tian ctia_low_on0 cltrim0_n vss sg13_lv_nmos w=40u l=0.13u ng=4
 XMltrim0hn cltrim0_n ctia_low_off0 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCltrim1p outn cltrim1_p cap_cmim w=72.1u l=72.1u $ 7.81 pF
+XCltrim1p outn cltrim1_p cap_cmim w=68.5u l=68.5u $ 7.04 pF
 XMltrim1sp vg_tiap ctia_low_on1 cltrim1_p vss sg13_lv_nmos w=70u l=0.13u ng=7
 XMltrim1hp cltrim1_p ctia_low_off1 outn vss sg13_lv_nmos w=0.15u l=5u
-XCltrim1n outp cltrim1_n cap_cmim w=72.1u l=72.1u
+XCltrim1n outp cltrim1_n cap_cmim w=68.5u l=68.5u
 XMltrim1sn vg_tian ctia_low_on1 cltrim1_n vss sg13_lv_nmos w=70u l=0.13u ng=7
 XMltrim1hn cltrim1_n ctia_low_off1 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCltrim2p outn cltrim2_p cap_cmim w=102.0u l=102.0u $ 15.62 pF
+XCltrim2p outn cltrim2_p cap_cmim w=96.9u l=96.9u $ 14.08 pF
 XMltrim2sp vg_tiap ctia_low_on2 cltrim2_p vss sg13_lv_nmos w=150u l=0.13u ng=15
 XMltrim2hp cltrim2_p ctia_low_off2 outn vss sg13_lv_nmos w=0.15u l=5u
-XCltrim2n outp cltrim2_n cap_cmim w=102.0u l=102.0u
+XCltrim2n outp cltrim2_n cap_cmim w=96.9u l=96.9u
 XMltrim2sn vg_tian ctia_low_on2 cltrim2_n vss sg13_lv_nmos w=150u l=0.13u ng=15
 XMltrim2hn cltrim2_n ctia_low_off2 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCltrim3p outn cltrim3_p cap_cmim w=144.3u l=144.3u $ 31.23 pF
+XCltrim3p outn cltrim3_p cap_cmim w=137.0u l=137.0u $ 28.16 pF
 XMltrim3sp vg_tiap ctia_low_on3 cltrim3_p vss sg13_lv_nmos w=290u l=0.13u ng=29
 XMltrim3hp cltrim3_p ctia_low_off3 outn vss sg13_lv_nmos w=0.15u l=5u
-XCltrim3n outp cltrim3_n cap_cmim w=144.3u l=144.3u
+XCltrim3n outp cltrim3_n cap_cmim w=137.0u l=137.0u
 XMltrim3sn vg_tian ctia_low_on3 cltrim3_n vss sg13_lv_nmos w=290u l=0.13u ng=29
 XMltrim3hn cltrim3_n ctia_low_off3 outp vss sg13_lv_nmos w=0.15u l=5u
 

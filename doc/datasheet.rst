@@ -25,7 +25,7 @@ CTIA values are nominal, at trim code 6; each part runs from 0.79 to 1.27 of it.
 
                         RTIA 506 Ohm
                +-----------/\/\/\-----------+
-               | CTIA 43.7 pF (+122 pF)  Rz |
+               | CTIA 43.7 pF (+110 pF)  Rz |
                +------||------------/\/\----+
                |                            |
     inp o--+---+------| tia_opamp |---------+------o outn

@@ -254,6 +254,48 @@ Filter
   reference 3 us late the same corner starts in 1.0 us. The TIA now lifts its own input common
   mode (see the TIA op-amp notes), and start-up at ss_cold_highrc takes 3.08 us.
 
+Band-edge trim
+--------------
+
+- **Band edge read against the 1 MHz gain.** The landed filter took its -3 dB point against
+  the gain at 1 MHz. In the low range that gain already lies 0.6 to 1.5 dB below the
+  passband, so the low range read 2.12 to 3.00 MHz where it was 1.57 to 2.63 MHz, below
+  2 MHz at four of seven corners, and ff_cold_highrc read 8.08 MHz where it was 7.98. The
+  band edge is now taken against the gain at 100 kHz.
+- **No centring held the untrimmed window.** Against the passband the 10 MHz edge spanned
+  7.98 to 12.84 MHz and the low range 1.57 to 2.63 MHz, ratios of 1.61 and 1.68 against the
+  windows' 1.625 and 1.65. Every R is rppd and every C is MIM, so the spread is the kit's RC
+  spread and only a trim holds it. Each CTIA part is now a fixed 0.79 of its nominal value
+  and four binary units of 0.032, and every bench sets the code from a replica RC before its
+  own analysis.
+- **A full RC correction over-corrects.** The band edge moves 1.0 to 1.6 times as fast as
+  CTIA, so the code map is fitted from the trim bench, which sweeps every code in both ranges
+  at each corner. The fit takes code = centre + slope ln(tau_nominal / tau_replica) by least
+  squares on the code that would put each corner on the window's geometric centre.
+- **CTIA holds across RTIA.** With the off trim units and the low bank held to the virtual
+  ground, as the other CTIA-side banks are, each hold of 140 kOhm or more sat in series with
+  its unit across RTIA. Nine such paths took 0.1 to 0.2 dB off the 1 MHz gain, and tz_1mhz
+  read 58.99 dBOhm at ff_cold_lowrc against 59. The CTIA plates are now held to their own
+  far plate (outn or outp), so an off unit is shorted and hangs nothing across RTIA, and
+  tz_1mhz reads 59.16 dBOhm there.
+- **The calibration found no replica in the transient benches.** The im3, blocker, step and
+  startup decks save only their own nodes, so the one-point AC run had no v(cal_rc) and
+  every such bench stopped at ``alterparam replica_tau``. Each ``.save`` now lists cal_rc.
+- **The low-range edge followed the transistors.** With the Miller switch as the TIA's
+  low-range Rc, the code that would centre the low range at the three high-RC corners, all
+  at nearly the same replica time constant, ran from 0.9 (ff_cold_highrc) to 3.6
+  (ss_hot_highrc), about 12 % of band edge that the replica cannot see. The trimmed low range
+  spanned -6.5 to +10.9 % of its centre. With the real Rc in the Miller bank (see the TIA
+  op-amp notes) the same spread fell to one code (2.1 to 3.1 with today's bank).
+- **Low range re-centred twice.** With the trim in place the low bank went from 147 pF to
+  122 pF, and after the real Rc lowered the low-range edge by about 5 %, to 110 pF, so that
+  the typical code sits at 7 and the high-RC corners keep two codes of room below them. The
+  trimmed low range now spans -4.8 to +5.5 % of 2.569 MHz over the seven corners.
+- **The hot corners sit high in the low range.** The replica's rppd reads 85 C as about 1 %
+  more RC, while the hot filter wants more CTIA, not less. ss_hot_highrc ends at +5.5 % and
+  ss_hot_lowrc at +5.0 %, against an aim of 5 %. A map that put ss_hot_highrc one code up
+  would put ff_cold_lowrc one code down at -5 %, so the least-squares map is kept.
+
 Drawn rejection amplifier
 -------------------------
 

@@ -19,7 +19,7 @@ One side is drawn; the other mirrors it.
 ```
                      RTIA 506 Ohm
             +-----------/\/\/\-----------+
-            | CTIA 43.7 pF (+122 pF)  Rz |
+            | CTIA 43.7 pF (+110 pF)  Rz |
             +------||------------/\/\----+
             |                            |
  inp o--+---+------| tia_opamp |---------+------o outn
