@@ -71,9 +71,20 @@ TIA op-amp
   capacitance does not cancel the pole of the 29 kOhm sense resistors; 1 pF does.
 - **Low-range margin of 43 to 45 degrees in the filter.** The first cut's 1.4 pF low-range
   Miller bank was sized in the cell's own bench against a 1.4 nF stand-in, and the filter's
-  real input node moves the low-range crossover up. In the present cell the bank is 4.6 pF
-  and its switch is 10 um wide, so the switch's on-resistance acts as the bank's Rc; that
-  raised the low-range margin at tt from 45.6 to 54.7 degrees.
+  real input node moves the low-range crossover up. The bank went to 4.6 pF behind a 10 um
+  switch whose on-resistance acted as the bank's Rc, which raised the low-range margin at
+  tt from 45.6 to 54.7 degrees.
+- **The Miller switch was the bank's Rc.** That switch sees only the output PMOS's Vsg (0.47
+  to 0.60 V) of gate drive, so its on-resistance ran from 1.1 to 3.2 kOhm over the corners,
+  and the low-range margin followed it down to 46.6 degrees at ss_cold_highrc. The bank now
+  has a 4.5 kOhm rppd Rc behind a 40 um, L 0.3 um switch (120 to 210 Ohm; at this gate drive
+  L 0.3 um has the lower threshold and beats L 0.13 um). A sweep of Rc from 2.2 to 8.8 kOhm
+  put the TIA's low-range margin at its peak near 4.5 kOhm while the rejamp's low-range loop
+  keeps more than 70 degrees. The TIA's low-range margin now reads 59.3 to 63.5 degrees
+  (ss_cold_highrc 46.6 to 59.5), and pm_low is set by the rejamp common-mode loop at
+  52.2 degrees (ss_cold_lowrc), from ``signoff sim signoff/ardvane.toml loops`` at each
+  corner before and after. The stiffer damping lowered the untrimmed low-range edge by 1.6
+  to 6.5 %, which the low bank's re-centring takes back (see Band-edge trim).
 - **An integrating CMFB limit-cycled.** A slow integrator on the load gates, as in the rejamp,
   with a small direct path, left no usable operating point: leaving the low state (outputs
   at 0 V, pair off) needs about 0.3 V more on the load gate than holding VCM, and while the

@@ -225,3 +225,19 @@ test in this repository.
      - The zin figure takes the source out and row 3 is corrected. The Miller bank, the CMFB
        tails and the drawn balance are given under Open findings below.
      - ``tests/test_figures.py`` takes a known source out of a known impedance.
+
+Open findings
+-------------
+
+Row 27's smaller findings stand as follows.
+
+- The TIA's low-range Miller bank now has a 4.5 kOhm rppd Rc behind a 40 um switch, and its
+  low-range margin reads 59.3 degrees or more at every corner (design notes, TIA op-amp).
+- The rejamp CMFB tails keep 7.5 mV of saturation margin (Vds - Vdsat) at ss_cold_lowrc and
+  ss_cold_highrc, 15.5 to 16.9 mV at the hot slow corners and 96 mV or more elsewhere, from
+  an operating point of the extracted core. Doubling each CMFB pair device to W 60 um in 8
+  fingers at L 0.5 um raised the cold margin to 28 mV and cost about 1.2 degrees of the
+  rejamp's common-mode margins, in a run on a copy of the extraction. rejamp is drawn, so the
+  change waits for its next drawing and is listed in ``signoff/pending``.
+- The drawn rejamp's top-device split, one-sided current sources, fold_n coupling and input
+  wiring wait for the same drawing and are listed in ``signoff/pending``.
