@@ -127,6 +127,61 @@ rejection of the macromodel filter at 50 MHz, 22.3 to 26.0 dB, is below the stre
 every corner, and so is the transistor filter's (the rejection_50mhz row), so reaching it would need
 a change to the rejection path itself.
 
+Band-edge trim
+--------------
+
+Every R of the filter is rppd and every C is MIM, so the band edge follows the kit's RC spread,
+which fills the specification's window. CTIA is therefore trimmed. Each CTIA part (the 10 MHz
+part and the low-range bank) is a fixed 0.79 of its nominal value and four binary units of
+0.032 of it, so CTIA runs from 0.79 to 1.27 of nominal in steps of 3.2 % as the code on
+trim0 to trim3 runs from 0 to 15. The 10 MHz part's units follow their bits in both ranges,
+and a low-bank unit is on only while its bit and range_lo are both high. Nominal values are
+43.7 pF and 110 pF a side.
+
+The code comes from the receiver's RC calibration, which measures the time constant tau of a
+replica, one rppd of RTIA's geometry and one cap_cmim of CTIA's size, and writes
+
+   code = round(centre + slope ln(22.13 ns / tau)), held within 0 to 15,
+
+with the centre and slope of the selected range. Every bench emulates that calibration with
+such a replica in its deck (``benches/calibration.inc``): a one-point AC run at 7.2 MHz reads
+tau at the bench's own corner and mismatch sample, the code is set, and then the bench runs
+its own analysis and prints ``trim_code``.
+
+The band edge moves 1.0 to 1.6 times as fast as CTIA, so the map is fitted rather than taken
+from RC alone. The trim bench runs every code in both ranges at each corner, and
+``scripts/trim_map.py`` fits the map by least squares to the code, between steps, that would
+put each corner on the geometric centre of its window. The map below comes from
+``signoff sim signoff/ardvane.toml trim`` at the seven corners at commit 4dd3cc8, and the
+step is the mean over codes 0 to 15 at each corner of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - target
+     - centre
+     - slope
+     - band edge per code step
+   * - 10 MHz
+     - 10.20 MHz
+     - 6.34
+     - 27.3
+     - 2.9 to 4.6 %
+   * - 2.5 MHz
+     - 2.569 MHz
+     - 7.25
+     - 25.2
+     - 4.0 to 4.6 %
+
+The band edge before and after the trim, against the passband gain at 100 kHz. The
+untrimmed figures are the filter before the trim (CTIA 43.7 pF and a 147 pF low bank, with
+the low-range Miller switch as its Rc), from ``signoff sim signoff/ardvane.toml ac ac_low``
+at commit 03de9dd. The trimmed figures come from the clean-clone run named under
+Performance.
+
+.. include:: datasheet_trim.rst
+
 Typical figures
 ---------------
 

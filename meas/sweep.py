@@ -23,7 +23,11 @@ def points(transistors):
 
 
 def measure(run, netlist, folder, level_ma, blocker_mhz, macromodels):
-    """1 MHz gain and input impedance at the blocker frequency; the impedance includes the source, as in bench ac."""
+    """1 MHz gain and input impedance at the blocker frequency.
+
+    The impedance is a ratio of tone amplitudes and keeps the source in parallel, which moves it
+    by under 1 % from 20 to 200 MHz.
+    """
     gain, time, waves = tone_gain_dbohm(run / "header.spice", netlist, folder, level_ma, blocker_mhz, macromodels)
     if level_ma == 0:
         return gain, None
@@ -76,7 +80,7 @@ def main(argv):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     lines = [f"# {options.run_name}; python3 -m meas.sweep at commit {commit or 'unknown'}",
              f"# corner {options.corner}, {described}, 100 uA tone at 1 MHz, 10 MHz range",
-             "# zin_ohm is the differential input voltage at the blocker frequency over the blocker current, source included"]
+             "# zin_ohm is the differential input voltage at the blocker frequency over the blocker current, source in parallel"]
     if quiet[2]:
         lines.append(f"# quiet run failed: {quiet[2]}")
     else:

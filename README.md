@@ -122,19 +122,26 @@ ss_cold_highrc, which the count does not see because it starts once vdd is final
 ### Crossings
 
 Two crossings of the specification's ranges are covered by no locked corner. Fast
-transistors at -20 C and 1.32 V with high passives give the lowest 10 MHz band edge of the
-fast corners, so that crossing is kept as the corner ff_cold_highrc and runs in CI. Fast
-transistors at 85 C and 1.08 V with typical passives ran every bench once outside CI, on the
-extracted core (`signoff sim` with a scratch configuration adding that corner), and every row
-is met:
+transistors at -20 C and 1.32 V with high passives give the lowest untrimmed 10 MHz band edge
+of the fast corners, so that crossing is kept as the corner ff_cold_highrc and runs in CI.
+Fast transistors at 85 C and 1.08 V with typical passives ran every bench once outside CI, on
+the extracted core, with `signoff sim` and a scratch configuration that adds that corner, at
+commit b9d1bf4. Every row is met:
 
 | figure | value |
 | --- | --- |
-| transimpedance, bandwidth, low-range bandwidth | 60.07 dBOhm, 9.74 MHz (9.53 to 9.75 over 20 mismatch samples), 2.45 MHz |
-| rejection at 50 MHz, low range at 12.5 MHz | 24.0 dB, 30.2 dB |
-| input impedance, 10 MHz product, noise | 9.2 Ohm, 0.15 uA, 192 nA |
-| margins (TIA, TIA CM, rejamp, rejamp CM, low range) | 62.2, 57.3, 63.3, 81.0, 58.7 deg |
-| step settling, start-up, swings, power | 80 ns, 2.88 us, 0, 0, 0, 9.31 mW |
+| trim codes, 10 MHz and low range | 6 and 7 |
+| transimpedance, bandwidth, low-range bandwidth | 60.09 dBOhm, 9.93 MHz (9.78 to 9.96 over 20 mismatch samples), 2.58 MHz |
+| rejection at 50 MHz, low range at 12.5 MHz | 24.0 dB, 28.6 dB |
+| input impedance, 10 MHz product, noise | 9.1 Ohm, 0.14 uA, 192 nA |
+| margins (TIA, TIA CM, rejamp, rejamp CM, low range) | 62.4, 57.0, 62.5, 81.0, 61.6 deg |
+| step settling, start-up, swings, power | 89 ns, 2.88 us, 0, 0, 0, 9.31 mW |
+| trim span, 10 MHz and low range | 1.70 and 1.89 |
+
+The model bench did not complete there. Its rail-limit fit stops, because in the TIA's swing
+run outn still moves faster than the 10 V/us that the fit takes as settled (about 10.6 V/us
+late in the window). That crossing is not a model corner, and the item stands in
+`signoff/pending`.
 
 ### Drawn core
 
