@@ -298,17 +298,19 @@ structure built from its elements: first-stage transconductance gm1 with the con
 and capacitance c1 of its output node, the Miller capacitor cc with its zero resistor rz, a
 direct capacitance cf from the first-stage node to the output, the second-stage
 transconductance gm2 with the output's g2 and c2, and the input capacitance cin. The output
-common mode is held at VCM, and each stage's current bends into separate source and sink
-limits. ``make model`` compiles both with OpenVAF into ``build/model``.
+common mode is held at VCM through the output stage, each stage's current bends into separate
+source and sink limits, and each output fades into a smooth limit at its own rail, so the
+models clip. ``make model`` compiles both with OpenVAF into ``build/model``.
 
 The bench model fits them at each corner. It runs each amplifier alone in its feedback network
 with its real load, first driving the inputs and then the outputs, and takes the differential
 two-port from the pin currents. cc and rz keep their drawn values, and the other elements are
 fitted to Y21 and Y22 from 100 kHz to 500 MHz, with the band from 20 to 100 MHz weighted
 three times over the rest. A second run holds the first-stage nodes and the outputs on
-capacitors and overdrives each stage both ways, which gives the source and sink limits. The
-filter is then run with both macromodels in place and everything else as it is, beside the
-transistor filter at the same corner.
+capacitors and overdrives each stage both ways, which gives the source and sink limits, and a
+swing run drives each output onto both rails and draws it away again, which gives the rail
+limits. The filter is then run with both macromodels in place and everything else as it is,
+beside the transistor filter at the same corner.
 
 The model agrees with the transistors on the 50 MHz transimpedance within 0.23 dB at every
 corner, against the 1.5 dB of the model_agreement row. The two-port error is the largest
@@ -330,16 +332,19 @@ Blocker sweeps
 
 ``make sweeps`` runs the macromodel filter at tt and ss_hot_lowrc with a 100 uA tone at
 1 MHz and a blocker, stepping the blocker level from 0.5 to 10 mA at 50 MHz and its
-frequency from 20 to 200 MHz at 5 mA. ``make blocker-transistors`` runs the 5 mA, 50 MHz case
-on the transistors at tt. Each reads the 1 MHz gain and the input impedance at the blocker
-frequency (the differential input voltage over the blocker current, with the source in
-parallel, as in bench ac). The results are in ``blocker_sweep_tt.csv``,
+frequency from 20 to 200 MHz at 5 mA. ``make blocker-transistors`` runs the 5 mA case at 20
+and 50 MHz on the transistors at tt, beside the model at the same points. Each reads the
+1 MHz gain and the input impedance at the blocker frequency, the differential input voltage
+over the blocker current. That impedance keeps the source in parallel, which moves it by
+under 1 % from 20 to 200 MHz. The results are in ``blocker_sweep_tt.csv``,
 ``blocker_sweep_ss_hot_lowrc.csv`` and ``blocker_transistors_tt.csv`` in this folder, each
-naming the run that made it.
+naming the run and commit that made it (b391d76, whose cells are those of this datasheet's
+run).
 
-Every point ran, none failed. The 1 MHz gain moves by at most 0.011 dB over both sweeps at
-both corners (60.032 dBOhm quiet at tt, 59.257 dBOhm at ss_hot_lowrc), so the model shows no
-compression up to 10 mA at 50 MHz.
+Every point ran, none failed. At 50 MHz the 1 MHz gain moves by at most 0.006 dB up to
+10 mA at either corner (60.055 dBOhm quiet at tt, 59.245 dBOhm at ss_hot_lowrc). At 20 MHz,
+in the TIA's own band, the 5 mA blocker asks for more output swing than the rails allow, and
+the model now compresses the 1 MHz gain by 0.080 dB at tt and 0.154 dB at ss_hot_lowrc.
 
 .. list-table:: Blocker level at 50 MHz, model
    :header-rows: 1
@@ -353,21 +358,21 @@ compression up to 10 mA at 50 MHz.
      - 7
      - 10
    * - input impedance at tt (Ohm)
-     - 7.80
-     - 7.81
-     - 7.85
-     - 8.01
-     - 10.39
-     - 11.50
-     - 10.87
+     - 7.73
+     - 7.73
+     - 7.77
+     - 7.92
+     - 8.37
+     - 8.74
+     - 9.07
    * - input impedance at ss_hot_lowrc (Ohm)
-     - 10.57
-     - 10.57
-     - 10.63
-     - 10.80
-     - 13.95
-     - 13.48
-     - 12.59
+     - 10.29
+     - 10.29
+     - 10.34
+     - 10.50
+     - 10.93
+     - 11.19
+     - 11.33
 
 .. list-table:: Blocker frequency at 5 mA, model
    :header-rows: 1
@@ -382,25 +387,25 @@ compression up to 10 mA at 50 MHz.
      - 200
    * - input impedance at tt (Ohm)
      - 13.57
-     - 15.93
-     - 10.39
-     - 7.98
-     - 5.73
-     - 3.90
+     - 6.86
+     - 8.37
+     - 7.84
+     - 5.66
+     - 3.88
      - 2.58
    * - input impedance at ss_hot_lowrc (Ohm)
-     - 15.81
-     - 21.01
-     - 13.95
-     - 9.45
-     - 6.35
-     - 4.27
+     - 14.91
+     - 8.54
+     - 10.93
+     - 9.48
+     - 6.40
+     - 4.28
      - 2.82
 
-The input impedance stays below 20 Ohm from 40 to 200 MHz at every level. At 30 MHz, below
-the band of the input-impedance row, it reaches 21.0 Ohm at ss_hot_lowrc under 5 mA.
+The input impedance stays below 20 Ohm from 40 to 200 MHz at every level, and below 15 Ohm
+at 20 and 30 MHz too.
 
-At the 5 mA, 50 MHz point at tt the transistors and the model compare as follows:
+At the 5 mA points at tt the transistors and the model compare as follows:
 
 .. list-table::
    :header-rows: 1
@@ -409,29 +414,34 @@ At the 5 mA, 50 MHz point at tt the transistors and the model compare as follows
      - transistors
      - model
    * - 1 MHz gain, quiet
-     - 60.027 dBOhm
-     - 60.032 dBOhm
-   * - 1 MHz gain under the blocker
-     - 60.028 dBOhm
-     - 60.033 dBOhm
-   * - compression
+     - 60.048 dBOhm
+     - 60.055 dBOhm
+   * - 1 MHz gain under a 20 MHz blocker
+     - 59.923 dBOhm
+     - 59.975 dBOhm
+   * - compression at 20 MHz
+     - 0.125 dB
+     - 0.080 dB
+   * - input impedance at 20 MHz
+     - 13.47 Ohm
+     - 13.57 Ohm
+   * - 1 MHz gain under a 50 MHz blocker
+     - 60.049 dBOhm
+     - 60.055 dBOhm
+   * - compression at 50 MHz
      - -0.001 dB
-     - -0.001 dB
+     - 0.000 dB
    * - input impedance at 50 MHz
-     - 8.69 Ohm
-     - 10.39 Ohm
-   * - differential output at 50 MHz
-     - 345 mV peak
-     - 412 mV peak
+     - 8.54 Ohm
+     - 8.37 Ohm
 
-The model agrees with the transistors on the gain, which is what the compression row reads,
-but overstates the input impedance under a 5 mA blocker by 20 %. In small signal the two agree
-(7.8 Ohm on the model at 0.5 mA). The model's input impedance starts to rise between 3 and 5 mA,
-as its first stage reaches its limits, while the transistors' reads only 8.69 Ohm at 5 mA. Its limits come from a run with the first-stage
-nodes held, and the fitted elements share the current between the stage and its capacitors
-differently from the drawn stages, so the model's large-signal figures at 5 mA and above are
-pessimistic by about this much. The output figures come from the same runs, read with
-``meas.figures.tone`` over the 1.5 to 2.5 us window.
+The model now clips where the transistors do, and under the 5 mA, 50 MHz blocker its input
+impedance comes within 2 % of the transistors', where the model without rail limits and with
+unbounded first-stage nodes overstated it by 20 %. At 20 MHz it compresses by about two
+thirds of what the transistors show. It has no third-order term in its first stage, since
+neither the limit run nor the swing run holds a moderate drive to fit one from, so the
+compression stretch row, met at under 0.001 dB at every corner, reads a model that is
+somewhat optimistic at 20 MHz.
 
 What was not run
 ----------------
@@ -442,11 +452,16 @@ What was not run
   inductance.
 - Mismatch runs at tt only, with 20 fixed-seed samples, as the rows ask.
 - The crossing at ff, 85 C and 1.08 V with typical passives ran every bench once outside CI,
-  on the extracted core, before this datasheet's run, and met every row. It is not a CI
-  corner.
+  on the extracted core, at commit b9d1bf4, whose cells are those of this datasheet's run,
+  and met every row (README, Crossings). The model bench did not complete there, because its
+  rail-limit fit found the TIA's output still slewing. It is not a CI corner.
+- The trim is emulated in each bench by a replica and the fitted map. No calibration engine
+  is part of the IP, and the replica's reference clock and counter are not modelled: the
+  bench reads tau from an ideal one-point AC run.
 - Antenna and density checks of the drawn core were not run.
 - Noise comes from .noise only. The blocker and tone runs are noiseless transients.
 - The macromodels are fitted in the 10 MHz range only. In the low range they keep the
   10 MHz range's elements, and no model figure is given there.
 - The blocker sweeps ran on the model at tt and ss_hot_lowrc, and on the transistors only at
-  the 5 mA, 50 MHz point at tt.
+  the 5 mA points at 20 and 50 MHz at tt.
+- The low range's start-up was not run in CI. The startup bench runs the 10 MHz range only.

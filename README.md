@@ -236,12 +236,15 @@ On a fresh clone:
   configuration in `signoff/` (`ardvane.toml`, the filter, and `rejamp.toml`, the drawn core).
   `.ci/run` installs what it needs and calls it.
 - `make sweeps` and `make blocker-transistors` run the blocker sweeps on the model and the
-  5 mA point on the transistors, and write their results to `doc/`.
+  5 mA points at 20 and 50 MHz on the transistors, and write their results to `doc/`.
+- `python3 scripts/trim_map.py --runs RUN/spec/trim` fits the CTIA trim's code map of each
+  range from the trim bench of a signoff run that holds tt and at least two other corners,
+  and prints the trimmed band edge at each corner. The map lives in `benches/calibration.inc`.
 - `make plots RUNS=.../spec PLOT_PYTHON=...` draws the datasheet curves from the run folders of
   a whole signoff run, with a Python that has matplotlib.
 
-Stretch figures not met, and finds in files that the project does not own, are listed in
-`signoff/pending`. `signoff run` prints a stretch row's figure as a note; `make test` prints
+Stretch figures not met, rows and parts not built yet, open review findings, and finds in
+files that the project does not own, are listed in `signoff/pending`. `signoff run` prints a stretch row's figure as a note; `make test` prints
 the whole list after the verdicts.
 
 ## Layout of the repository
@@ -251,9 +254,9 @@ the whole list after the verdicts.
 | `cells/` | one hand-written SPICE subcircuit a cell: ardvane (top), tia_opamp, rejamp, bias, range_driver |
 | `layout/` | the Magic script that draws rejamp |
 | `models/` | the Verilog-A macromodels of tia_opamp and rejamp |
-| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, loops, step, startup, blocker (the function rows and the model's tone runs), open_loop for rejamp alone, and the model bench's two-port and stage-limit decks |
+| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, loops, step, startup, trim (every code in both ranges), blocker (the function rows and the model's tone runs), open_loop for rejamp alone, and the model bench's two-port, stage-limit and swing decks; `calibration.inc`, the replica and code map that every filter bench includes |
 | `meas/` | Python that turns what the decks write into figures, the model bench with its fit, and the blocker sweeps |
-| `scripts/` | the datasheet's curves and table, and the layout picture |
+| `scripts/` | the datasheet's curves and table, the trim's code-map fit, and the layout picture |
 | `tests/` | tests of the measurement code and the models, and planted faults under `tests/faults/` (the CTIA bank fault, the macromodel fault and the layout fault) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet with its curves and sweep results, the design review and the design notes |
