@@ -61,7 +61,7 @@ XCF1 sensep sense cap_cmim w=25.8u l=25.8u ; 1 pF, swamps the CMFB gate so the s
 XCF2 sensen sense cap_cmim w=25.8u l=25.8u
 XMCTS cmfb_sense_tail ibias1 vss vss sg13_lv_nmos w=60u l=2u ng=6 ; 3x ibias1, scales with the range
 XMCTR cmfb_ref_tail ibias1 vss vss sg13_lv_nmos w=70u l=2u ng=7 ; one finger over the sense tail centres the output common mode
-XRCD cmfb_sense_tail cmfb_ref_tail vss rppd w=0.5u l=30u b=0 ; 16 kOhm for the ss hot margin, 20 kOhm leaves a low state at ss cold
+XRCD cmfb_sense_tail cmfb_ref_tail vss rppd w=0.5u l=37.6u b=0 ; 20 kOhm for the ss hot margin under a trimmed CTIA
 XMCS cmfb_mirror sense cmfb_sense_tail vss sg13_lv_nmos w=40u l=2u ng=4
 XMCD cmfb_mirror cmfb_mirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ; 60 uA at tt, 1:9.67 of a load
 XMCR1 stage1n vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2

@@ -111,6 +111,15 @@ TIA op-amp
 - **Common-mode margin at ss_hot_lowrc.** With 10 kOhm of CMFB degeneration the loop kept
   42 degrees there; 16 kOhm gives 46.8 and still leaves no low state at ss cold, with the
   output common mode within 31 mV of VCM at every corner.
+- **Common-mode margin under the trim.** The first clean-clone run with the trim read
+  tia_cm_pm at 44.85 degrees at ss_hot_lowrc, where the calibration picks code 12 (CTIA at
+  1.17 of nominal). CTIA loads the TIA outputs in common mode, and the margin there fell
+  about 0.3 degrees a code (48.6 at code 0, 46.6 at code 6). A 100 pF larger Chf to ground
+  changed nothing (44.82), so the load is CTIA itself. The CMFB degeneration went from 16 to
+  20 kOhm, which gives 47.0 degrees there. The low state that 20 kOhm once left at ss cold is
+  gone since the input common-mode lift: start-up takes 2.48 us at ss_cold_lowrc and
+  3.22 us at ss_cold_highrc with the output common mode within 33 mV of VCM at those
+  corners and ss_hot_lowrc (``signoff sim`` of loops and startup at the three corners).
 - **Mirror length mismatch.** Loads at L 0.5 um with XMCD left at L 1 um collapsed the tail.
   XMCD and the cascode bias device now take the loads' length.
 - **Slow start-up at ss cold, a tail device tried first.** After the supply ramp the inputs,
