@@ -118,14 +118,19 @@ Performance
 
 The table below holds every row at every corner. Rows run with the drawn rejamp core
 extracted from its layout (capacitance only) and tia_opamp, bias and range_driver from their
-schematics; the model rows come from the macromodel filter. The figures come from the clean-clone run of ``.ci/run`` at commit e9c00e6 (``signoff run signoff/ardvane.toml``, which ended in SIGNOFF PASS), and ``scripts/datasheet_table.py`` writes the table from its ``values.csv``.
+schematics; the model rows come from the macromodel filter. The figures come from the
+clean-clone run of ``.ci/run`` at commit 1a13a93 (``signoff run signoff/ardvane.toml``, which
+ended in SIGNOFF OPEN because the rows of the 20 MHz range, not built yet, stand in
+``signoff/pending``), and ``scripts/datasheet_table.py`` writes the table from its
+``values.csv``. Every bench runs with the trim code that its own calibration picks.
 
 .. include:: datasheet_rows.rst
 
-Both stretch rows are printed by signoff and gate nothing. The compression row is met. The
-rejection of the macromodel filter at 50 MHz, 22.3 to 26.0 dB, is below the stretch 28 dB at
-every corner, and so is the transistor filter's (the rejection_50mhz row), so reaching it would need
-a change to the rejection path itself.
+Both stretch rows are printed by signoff and gate nothing. The compression row is met on a
+model that now clips at its rails. The rejection of the macromodel filter at 50 MHz, 22.7 to
+25.8 dB, is below the stretch 28 dB at every corner, and so is the transistor filter's (the
+rejection_50mhz row, 22.6 to 25.7 dB), so reaching it would need a change to the rejection
+path itself.
 
 Band-edge trim
 --------------
@@ -180,12 +185,92 @@ the low-range Miller switch as its Rc), from ``signoff sim signoff/ardvane.toml 
 at commit 03de9dd. The trimmed figures come from the clean-clone run named under
 Performance.
 
-.. include:: datasheet_trim.rst
+Replica tau comes from the trim bench, the codes and trimmed edges from benches ac and
+ac_low, all of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - replica tau (ns)
+     - 10 MHz untrimmed (MHz)
+     - code
+     - trimmed (MHz)
+     - low untrimmed (MHz)
+     - code
+     - trimmed (MHz)
+   * - tt
+     - 22.13
+     - 10.16
+     - 6
+     - 10.42
+     - 1.99
+     - 7
+     - 2.57
+   * - ss_cold_lowrc
+     - 18.01
+     - 12.84
+     - 12
+     - 10.21
+     - 2.49
+     - 12
+     - 2.60
+   * - ss_hot_lowrc
+     - 18.18
+     - 12.35
+     - 12
+     - 10.34
+     - 2.63
+     - 12
+     - 2.70
+   * - ss_hot_highrc
+     - 26.80
+     - 8.22
+     - 1
+     - 9.91
+     - 1.68
+     - 2
+     - 2.71
+   * - ff_cold_lowrc
+     - 18.01
+     - 12.50
+     - 12
+     - 9.82
+     - 2.37
+     - 12
+     - 2.54
+   * - ss_cold_highrc
+     - 26.50
+     - 8.27
+     - 1
+     - 10.68
+     - 1.62
+     - 3
+     - 2.53
+   * - ff_cold_highrc
+     - 26.50
+     - 7.98
+     - 1
+     - 10.58
+     - 1.57
+     - 3
+     - 2.45
+
+Trimmed, the 10 MHz band edge lies within -3.7 to +4.7 % of 10.20 MHz and the low range
+within -4.8 to +5.5 % of 2.569 MHz. At ss_hot_highrc the low range misses the aim of 5 %,
+because the hot filter wants more CTIA while the replica's rppd reads the heat as more RC.
+Under 20 mismatch samples at tt, each with its own replica, the code stays at 6 and the band
+edge at 10.29 to 10.48 MHz. At the crossing of ff, 85 C and 1.08 V with typical passives
+(outside CI) the codes are 6 and 7 and the band edges 9.92 and 2.58 MHz. Code 0 over code 15
+moves the band edge by 1.54 to 1.97 times in the 10 MHz range and 1.81 to 1.96 times in the
+low range (rows trim_span and trim_span_low). The seven corners use codes 1 to 12 in the
+10 MHz range and 2 to 12 in the low range, which leaves one to three codes of room at the
+ends for mismatch and the crossings.
 
 Typical figures
 ---------------
 
-At tt, with the extracted core, from the same run:
+At tt, with the extracted core, from the same run (trim codes 6 and 7):
 
 .. list-table::
    :header-rows: 1
@@ -193,35 +278,35 @@ At tt, with the extracted core, from the same run:
    * - figure
      - value
    * - transimpedance at 1 MHz
-     - 60.03 dBOhm (59.08 in the low range, where 1 MHz sits near the band edge)
-   * - bandwidth
-     - 10.21 MHz, low range 2.46 MHz
+     - 60.05 dBOhm (59.52 in the low range, where 1 MHz lies inside the roll-off)
+   * - bandwidth against the 100 kHz gain
+     - 10.42 MHz, low range 2.57 MHz
    * - rejection
-     - 24.0 dB at 50 MHz, 35.2 dB at 12.5 MHz in the low range
+     - 24.0 dB at 50 MHz, 33.2 dB at 12.5 MHz in the low range
    * - blocker rejection in the function bench
      - 24.0 dB
-   * - largest input impedance, 40 to 200 MHz
-     - 8.3 Ohm at 60 MHz
+   * - largest input impedance, 40 to 200 MHz, source taken out
+     - 8.3 Ohm at 59 MHz
    * - 10 MHz product
-     - 0.09 uA, with 7.8 mV and 6.5 mV of differential swing at the inputs at 50 and 90 MHz
+     - 0.09 uA, with 7.7 mV and 6.4 mV of differential swing at the inputs at 50 and 90 MHz
    * - input noise
      - 165 nA at 27 C, 196 nA at 85 C
    * - largest noise contributors
      - TIA loads 68 nA each, TIA pair 66 nA each, Rin 25 nA each
    * - margins, 10 MHz range
-     - TIA 59.8 deg at 17.5 MHz, TIA CM 61.0 deg at 24 MHz, rejamp 58.9 deg at 36 MHz, rejamp CM 70.5 deg at 9.8 MHz
+     - TIA 60.0 deg at 17.2 MHz, TIA CM 63.6 deg at 22 MHz, rejamp 58.1 deg at 36 MHz, rejamp CM 70.5 deg at 9.8 MHz
    * - margins, low range
-     - TIA 54.2 deg, TIA CM 78.1 deg, rejamp 108 deg, rejamp CM 58.0 deg
+     - TIA 62.0 deg, TIA CM 83.2 deg, rejamp 91.2 deg, rejamp CM 58.0 deg
    * - unity-gain frequency into the real network
-     - tia_opamp 244 MHz (89 MHz low range), rejamp 204 MHz (91 MHz low range)
+     - tia_opamp 242 MHz (99 MHz low range), rejamp 204 MHz (91 MHz low range)
    * - step settling to 1 %
-     - 60 ns (394 ns in the low range), 0.12 % overshoot
+     - 56 ns (283 ns in the low range), 0.52 % overshoot
    * - start-up
-     - 2.43 us (1 us ramp), settled at the end of a 100 us ramp, 4.3 us after a late iref
+     - 2.60 us (1 us ramp), settled at the end of a 100 us ramp, 4.3 us after a late iref
    * - power
-     - 9.86 mW: tia_opamp 5.08, rejamp 4.64, bias and range driver 0.14
+     - 9.87 mW: tia_opamp 5.09, rejamp 4.64, bias and range driver 0.14
    * - output common mode
-     - 0.569 V against VCM 0.556 V; rejamp inputs 0.547 V, outputs 0.546 V
+     - 0.573 V against VCM 0.556 V; rejamp inputs 0.547 V, outputs 0.546 V
 
 Branch admittances per side at tt (conductance + j susceptance, mS), from bench ac:
 
@@ -234,10 +319,10 @@ Branch admittances per side at tt (conductance + j susceptance, mS), from bench 
      - 90 MHz
      - 200 MHz
    * - TIA
-     - 103 - j52
-     - 97 - j53
-     - 74 - j54
-     - 43 - j42
+     - 104 - j48
+     - 99 - j49
+     - 78 - j51
+     - 47 - j41
    * - Chf
      - 1.1 + j164
      - 1.3 + j204
@@ -252,14 +337,14 @@ Branch admittances per side at tt (conductance + j susceptance, mS), from bench 
 Power and area
 --------------
 
-At tt the filter takes 9.86 mW from 1.2 V: tia_opamp 5.08 mW, rejamp 4.64 mW, bias and range
+At tt the filter takes 9.87 mW from 1.2 V: tia_opamp 5.09 mW, rejamp 4.64 mW, bias and range
 driver 0.14 mW (bench startup, after the supply has settled).
 
 Only rejamp is drawn. Its core measures 225.8 um by 217.9 um (49,200 um2), with DRC clean
 and LVS matched in ``signoff/rejamp.toml``. The rest of the filter is not drawn. Its MIM plate
-area alone adds up to 1.34 mm2 from the netlists (1.32 mm2 at the top level, of which the
-400 pF shunts to ground take 0.53 mm2 and the low-range banks 0.55 mm2), so the drawn filter
-will take more than that.
+area alone adds up to 1.36 mm2 from the netlists (1.33 mm2 at the top level, of which the
+400 pF shunts to ground take 0.53 mm2, the low-range banks with their trim units 0.54 mm2 and
+the 10 MHz trim units 0.03 mm2), so the drawn filter will take more than that.
 
 .. image:: rejamp_layout.png
    :alt: rejamp drawn core
@@ -274,9 +359,10 @@ sweeps.
 .. image:: response.png
    :alt: transimpedance and input impedance against frequency
 
-Below the 40 to 200 MHz band of the input-impedance row, the input impedance peaks near the
-band edge of each range, at about 17 Ohm near 12 MHz in the 10 MHz range and up to 22 Ohm
-near 5 MHz in the low range at ss_hot_lowrc.
+Below the 40 to 200 MHz band of the input-impedance row, the input impedance (source taken
+out) peaks near the band edge of each range: 17.6 Ohm at 12 MHz at tt and 19.6 Ohm at
+11 MHz at ss_cold_highrc in the 10 MHz range, and 17.8 Ohm at 3.8 MHz at tt and 25.7 Ohm at
+3.0 MHz at ss_hot_highrc in the low range.
 
 .. image:: noise.png
    :alt: input-referred noise density
@@ -312,12 +398,13 @@ swing run drives each output onto both rails and draws it away again, which give
 limits. The filter is then run with both macromodels in place and everything else as it is,
 beside the transistor filter at the same corner.
 
-The model agrees with the transistors on the 50 MHz transimpedance within 0.23 dB at every
+The model agrees with the transistors on the 50 MHz transimpedance within 0.24 dB at every
 corner, against the 1.5 dB of the model_agreement row. The two-port error is the largest
 relative error of Y21 or Y22 from 20 to 100 MHz. The planted fault
 ``tests/faults/tia_model_whole_input.patch``, which drives the TIA model's first stage from
-the whole differential input instead of its half, moves the error to 3.5 to 4.9 dB over the
-seven corners in the same run, so that row catches it. Figures from the same run, written by ``scripts/datasheet_table.py``:
+the whole differential input instead of its half, moves the error to 3.4 to 5.1 dB over the
+seven corners in the same run, so that row catches it. Figures from the same run, written by
+``scripts/datasheet_table.py``:
 
 .. include:: datasheet_model.rst
 
@@ -452,9 +539,10 @@ What was not run
   inductance.
 - Mismatch runs at tt only, with 20 fixed-seed samples, as the rows ask.
 - The crossing at ff, 85 C and 1.08 V with typical passives ran every bench once outside CI,
-  on the extracted core, at commit b9d1bf4, whose cells are those of this datasheet's run,
-  and met every row (README, Crossings). The model bench did not complete there, because its
-  rail-limit fit found the TIA's output still slewing. It is not a CI corner.
+  on the extracted core, at commit 1a13a93, and met every row that ran (README, Crossings).
+  The startup bench stopped at its 50 mV common-mode check (the TIA outputs end 58 mV above
+  VCM), and the model bench's rail-limit fit found the TIA's output still slewing. It is not
+  a CI corner, and both items are listed in ``signoff/pending``.
 - The trim is emulated in each bench by a replica and the fitted map. No calibration engine
   is part of the IP, and the replica's reference clock and counter are not modelled: the
   bench reads tau from an ideal one-point AC run.

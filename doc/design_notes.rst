@@ -120,6 +120,11 @@ TIA op-amp
   gone since the input common-mode lift: start-up takes 2.48 us at ss_cold_lowrc and
   3.22 us at ss_cold_highrc with the output common mode within 33 mV of VCM at those
   corners and ss_hot_lowrc (``signoff sim`` of loops and startup at the three corners).
+  The price is static common-mode error, which grows with temperature: at the crossing of
+  ff, 85 C and 1.08 V the TIA outputs end 58 mV above VCM (47 mV with 16 kOhm), past the
+  startup bench's 50 mV check. Resizing the CMFB reference tail by 7 % either way moved that
+  error by about 1 mV, so the error is the CMFB's loop gain against the load correction
+  needed when hot, not a tail imbalance. The crossing stays listed in ``signoff/pending``.
 - **Mirror length mismatch.** Loads at L 0.5 um with XMCD left at L 1 um collapsed the tail.
   XMCD and the cascode bias device now take the loads' length.
 - **Slow start-up at ss cold, a tail device tried first.** After the supply ramp the inputs,

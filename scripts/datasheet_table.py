@@ -177,6 +177,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", help="spec/values.csv of a whole signoff run")
     parser.add_argument("--config", default="signoff/ardvane.toml")
+    parser.add_argument("--pending", default="signoff/pending", help="rows listed here as NAME:spec:ROW may hold no value")
     parser.add_argument("--run-name", required=True)
     parser.add_argument("--out", help="where the table of every row goes")
     parser.add_argument("--model-out", help="where the model bench's tables go")
@@ -202,6 +203,16 @@ def main(argv):
         Path(options.model_out).write_text("\n".join(model) + "\n")
 
 
+def pending_rows(path, name):
+    """Rows that the pending list holds open under NAME:spec:ROW."""
+    rows = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith(f"{name}:spec:"):
+            rows.add(key.split(":", 2)[2])
+    return rows
+
+
 def rows_table(options, rows, corners):
     runs = Path(options.values).parent
     values = defaultdict(dict)
@@ -209,10 +220,14 @@ def rows_table(options, rows, corners):
         for record in csv.DictReader(handle):
             values[record["row"]][record["where"]] = float(record["value"])
 
+    pending = pending_rows(options.pending, Path(options.config).stem)
     table = []
     missing = []
     for row in rows:
         found = values.get(row["name"])
+        if not found and row["name"] in pending:
+            table.append([row["name"], limit_text(row), *("" for corner in corners), "pending, not built"])
+            continue
         if not found:
             missing.append(row["name"])
             continue

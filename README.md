@@ -49,52 +49,91 @@ trim3.
 
 ## Results
 
-Every row of the specification is met at the seven corners of `signoff/ardvane.toml` (the
-five locked ones, ss_cold_highrc and ff_cold_highrc) with the drawn rejamp core extracted
-from its layout; tia_opamp, bias and range_driver are simulated from their schematics, and
-`signoff run` ends in SIGNOFF PASS. The model rows come from the macromodel filter. The
-figures come from `signoff run signoff/ardvane.toml` in the clean-clone run of `.ci/run`
-(`make test`) at commit e9c00e6. The schematic column is `signoff sim` of every bench with
-`--schematic` on the same cells, which have not changed since.
+Every row of the 10 MHz and 2.5 MHz ranges is met at the seven corners of
+`signoff/ardvane.toml` (the five locked ones, ss_cold_highrc and ff_cold_highrc) with the
+drawn rejamp core extracted from its layout and the CTIA trim set by the emulated
+calibration; tia_opamp, bias and range_driver are simulated from their schematics. The rows
+of the 20 MHz range, which is not built yet, stand in `signoff/pending`, so `signoff run
+signoff/ardvane.toml` ends in SIGNOFF OPEN, and only SIGNOFF PASS is a sign-off.
+`signoff run signoff/rejamp.toml` ends in SIGNOFF PASS. The model rows come from the
+macromodel filter. The figures come from `signoff run` in the clean-clone run of `.ci/run`
+(`make test`) at commit 1a13a93.
 
-| row | limit | worst, extracted core | where | worst, schematic | status |
+| row | limit | worst | where | over the corners | status |
 | --- | --- | --- | --- | --- | --- |
-| transimpedance at 1 MHz | 59 to 61 dBOhm | 59.15 (60.85 highest) | ff_cold_lowrc | 59.15 (60.85) | met |
-| bandwidth, 10 MHz range | 8 to 13 MHz | 8.08 (12.87 highest) | ff_cold_highrc | 8.09 (12.90) | met |
-| bandwidth, 20 mismatch samples | 8 to 13 MHz | 9.94 to 10.28 | tt | 9.94 to 10.30 | met |
-| bandwidth, low range | 2 to 3.3 MHz | 2.12 (3.00 highest) | ff_cold_highrc | 2.12 (3.01) | met |
-| rejection at 50 MHz | at least 20 dB | 22.2 | ss_hot_lowrc | 22.6 | met |
-| rejection at 50 MHz, 20 mismatch samples | at least 20 dB | 23.5 | tt | 23.9 | met |
-| rejection at 12.5 MHz, low range | at least 20 dB | 23.8 | ff_cold_lowrc | 23.2 | met |
-| input impedance, 40 to 200 MHz | at most 20 Ohm | 10.6 | ss_hot_lowrc | 10.3 | met |
-| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 uA | 0.26 | ff_cold_lowrc | 0.26 | met |
-| input noise, 10 kHz to 10 MHz, 27 C | at most 250 nA | 165 | tt | 165 | met |
-| input noise, 10 kHz to 10 MHz, 85 C | at most 300 nA | 196 | tt at 85 C | 196 | met |
-| power | at most 12 mW | 9.86 | tt | 9.86 | met |
-| 1 MHz tone gain beside a 1 mA 50 MHz blocker | 59 to 61 dBOhm | 60.03 | tt | 60.03 | met |
-| the same, every corner | 59 to 61 dBOhm | 59.15 | ff_cold_lowrc | 59.15 | met |
-| TIA differential margin | at least 45 deg | 57.4 | ss_hot_lowrc | 57.0 | met |
-| TIA common-mode margin | at least 45 deg | 47.0 | ss_hot_lowrc | 47.0 | met |
-| rejamp differential margin | at least 45 deg | 55.6 | ss_hot_lowrc | 55.4 | met |
-| rejamp common-mode margin | at least 45 deg | 60.5 | ss_cold_lowrc | 60.4 | met |
-| worst low-range margin | at least 45 deg | 46.6 | ss_cold_highrc | 46.5 | met |
-| step settling to 1 % | at most 250 ns | 95 | ff_cold_highrc | 96 | met |
-| start-up | at most 5 us | 3.08 | ss_cold_highrc | 3.09 | met |
-| rejamp rail-to-rail swings, 1 us ramp, 100 us ramp, late iref (own rows) | 0 | 0, 0, 0 | every corner | 0, 0, 0 | met |
-| model against transistors, 50 MHz transimpedance | at most 1.5 dB | 0.23 (model) | ff_cold_lowrc | | met |
-| rejection at 50 MHz on the model (stretch) | at least 28 dB | 22.3 (model) | ss_hot_lowrc | | not met |
-| compression under a 5 mA 50 MHz blocker on the model (stretch) | at most 1 dB | -0.003, the gain rises (model) | ff_cold_lowrc | | met |
+| transimpedance at 1 MHz | 59 to 61 dBOhm | 59.16 | ff_cold_lowrc | 59.16 to 60.90 | met |
+| bandwidth, 10 MHz range | 8 to 13 MHz | 9.82 | ff_cold_lowrc | 9.82 to 10.68 | met |
+| bandwidth, 20 mismatch samples | 8 to 13 MHz | 10.29 | tt | 10.29 to 10.48 | met |
+| bandwidth, low range | 2 to 3.3 MHz | 2.45 | ff_cold_highrc | 2.45 to 2.71 | met |
+| rejection at 50 MHz | at least 20 dB | 22.6 | ss_hot_lowrc | 22.6 to 25.7 | met |
+| rejection at 50 MHz, 20 mismatch samples | at least 20 dB | 23.6 | tt | 23.6 to 24.3 | met |
+| rejection at 12.5 MHz, low range | at least 20 dB | 23.0 | ff_cold_lowrc | 23.0 to 33.2 | met |
+| input impedance, 40 to 200 MHz, source taken out | at most 20 Ohm | 10.6 | ss_hot_lowrc | 6.8 to 10.6 | met |
+| 10 MHz product of 1 mA tones at 50 and 90 MHz | at most 2 uA | 0.24 | ss_cold_lowrc | 0.07 to 0.24 | met |
+| input noise, 10 kHz to 10 MHz, 27 C | at most 250 nA | 165 | tt | | met |
+| input noise, 10 kHz to 10 MHz, 85 C | at most 300 nA | 196 | tt at 85 C | | met |
+| power | at most 12 mW | 9.87 | tt | | met |
+| 1 MHz tone gain beside a 1 mA 50 MHz blocker | 59 to 61 dBOhm | 60.05 | tt | | met |
+| the same, every corner | 59 to 61 dBOhm | 59.16 | ff_cold_lowrc | 59.16 to 60.90 | met |
+| TIA differential margin | at least 45 deg | 56.3 | ss_hot_highrc | 56.3 to 62.5 | met |
+| TIA common-mode margin | at least 45 deg | 47.0 | ss_hot_lowrc | 47.0 to 69.3 | met |
+| rejamp differential margin | at least 45 deg | 55.3 | ss_hot_highrc | 55.3 to 60.1 | met |
+| rejamp common-mode margin | at least 45 deg | 60.5 | ss_cold_lowrc | 60.5 to 73.9 | met |
+| worst low-range margin | at least 45 deg | 52.2 | ss_cold_lowrc | 52.2 to 60.0 | met |
+| step settling to 1 % | at most 250 ns | 110 | ss_hot_highrc | 54 to 110 | met |
+| start-up | at most 5 us | 3.22 | ff_cold_highrc | 2.19 to 3.22 | met |
+| rejamp rail-to-rail swings, 1 us ramp, 100 us ramp, late iref (own rows) | 0 | 0, 0, 0 | every corner | | met |
+| trim span, code 0 over code 15, 10 MHz range (own row) | 1.4 to 2.5 | 1.54 | ss_hot_lowrc | 1.54 to 1.97 | met |
+| trim span, low range (own row) | 1.6 to 3 | 1.81 | ss_hot_lowrc | 1.81 to 1.96 | met |
+| model against transistors, 50 MHz transimpedance | at most 1.5 dB | 0.24 (model) | ff_cold_lowrc | 0.03 to 0.24 | met |
+| rejection at 50 MHz on the model (stretch) | at least 28 dB | 22.7 (model) | ss_hot_lowrc | 22.7 to 25.8 | not met |
+| compression under a 5 mA 50 MHz blocker on the model (stretch) | at most 1 dB | 0.0002 (model) | ff_cold_lowrc | -0.0008 to 0.0002 | met |
+| every row of the 20 MHz range | | | | | pending, not built |
 
-The stretch rejection of 28 dB at 50 MHz is not met: the model reads 22.3 to 26.0 dB over the
-corners, as the transistors do (22.2 to 26.0 dB), so it would take a change to the rejection
-path. Under a 5 mA blocker the 1 MHz gain of the model rises by 0.003 dB at most, so the
-compression row is met. The thinnest margins are the 10 MHz band edge (8.08 and 12.87 MHz
-against 8 and 13), the TIA common-mode margin at ss_hot_lowrc and the low-range margin at
-ss_cold_highrc.
+The stretch rejection of 28 dB at 50 MHz is not met: the model reads 22.7 to 25.8 dB over the
+corners, as the transistors do (22.6 to 25.7 dB), so it would take a change to the rejection
+path. The compression row reads a model that now clips at its rails: under a 5 mA, 50 MHz
+blocker its 1 MHz gain moves by under 0.001 dB, as the transistors' does (datasheet, Blocker
+sweeps). The thinnest margins are the 1 MHz transimpedance (59.16 and 60.90 dBOhm against 59
+and 61), which follows RTIA's spread, and the TIA common-mode margin at ss_hot_lowrc.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds every row at every corner with
-the source of each figure, the typical figures, the macromodel and its agreement, the blocker
-sweeps, the main curves, power and area, and what was not run.
+the source of each figure, the trim and its code map, the typical figures, the macromodel
+and its agreement, the blocker sweeps, the main curves, power and area, and what was not run.
+
+### Band-edge trim
+
+Every R of the filter is rppd and every C is MIM, so untrimmed the band edge follows the
+kit's RC spread, which fills the specification's window: 7.98 to 12.84 MHz in the 10 MHz
+range and 1.57 to 2.63 MHz in the low range, against the passband gain at 100 kHz. CTIA in
+each range is therefore a fixed 0.79 of its nominal value and four binary units of 0.032, set
+by trim0 to trim3. Every bench emulates the receiver's RC calibration
+(`benches/calibration.inc`): it reads the time constant tau of a replica RTIA and CTIA unit at
+its own corner and mismatch sample, sets
+
+    code = round(centre + slope ln(22.13 ns / tau)), held within 0 to 15,
+
+and prints it as `trim_code`. The map is fitted by `scripts/trim_map.py` from the trim bench,
+which sweeps every code in both ranges: centre 6.34 and slope 27.3 in the 10 MHz range,
+7.25 and 25.2 in the low range. The band edge before and after the trim, from the same
+run (untrimmed: the filter before the trim, `signoff sim signoff/ardvane.toml ac ac_low` at
+commit 03de9dd):
+
+| corner | replica tau (ns) | 10 MHz untrimmed (MHz) | code | trimmed (MHz) | low untrimmed (MHz) | code | trimmed (MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 22.13 | 10.16 | 6 | 10.42 | 1.99 | 7 | 2.57 |
+| ss_cold_lowrc | 18.01 | 12.84 | 12 | 10.21 | 2.49 | 12 | 2.60 |
+| ss_hot_lowrc | 18.18 | 12.35 | 12 | 10.34 | 2.63 | 12 | 2.70 |
+| ss_hot_highrc | 26.80 | 8.22 | 1 | 9.91 | 1.68 | 2 | 2.71 |
+| ff_cold_lowrc | 18.01 | 12.50 | 12 | 9.82 | 2.37 | 12 | 2.54 |
+| ss_cold_highrc | 26.50 | 8.27 | 1 | 10.68 | 1.62 | 3 | 2.53 |
+| ff_cold_highrc | 26.50 | 7.98 | 1 | 10.58 | 1.57 | 3 | 2.45 |
+
+Trimmed, the 10 MHz band edge lies within -3.7 to +4.7 % of the window's centre (10.20 MHz)
+and the low range within -4.8 to +5.5 % of 2.569 MHz. The low range misses the aim of 5 % at
+ss_hot_highrc (+5.5 %) because the hot filter wants more CTIA while the replica's rppd reads
+the heat as more RC (design notes, Band-edge trim). Under 20 mismatch samples at tt, each
+with its own replica, the code stays at 6 and the band edge at 10.29 to 10.48 MHz.
 
 ### Start-up
 
@@ -105,13 +144,13 @@ amplifier). Start-up time and rejamp swings on the 1 us ramp, 100 us ramp and wi
 
 | corner | first cut, schematic | swings | now, extracted core | swings | late iref, now |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.91 us | 5, 0, 0 | 2.43 us | 0, 0, 0 | 4.3 us |
-| ss_cold_lowrc | 3.37 us | 9, 0, 0 | 2.37 us | 0, 0, 0 | 1.0 us |
-| ss_hot_lowrc | 2.45 us | 5, 0, 9 | 2.08 us | 0, 0, 0 | 2.5 us |
-| ss_hot_highrc | 3.37 us | 7, 0, 1 | 2.70 us | 0, 0, 0 | 2.9 us |
-| ff_cold_lowrc | 2.49 us | 2, 0, 0 | 2.19 us | 0, 0, 0 | 5.1 us |
-| ss_cold_highrc | 4.93 us | 13, 0, 0 | 3.08 us | 0, 0, 0 | 0.9 us |
-| ff_cold_highrc | | | 3.00 us | 0, 0, 0 | 6.7 us |
+| tt | 2.91 us | 5, 0, 0 | 2.60 us | 0, 0, 0 | 4.3 us |
+| ss_cold_lowrc | 3.37 us | 9, 0, 0 | 2.48 us | 0, 0, 0 | 1.1 us |
+| ss_hot_lowrc | 2.45 us | 5, 0, 9 | 2.19 us | 0, 0, 0 | 2.5 us |
+| ss_hot_highrc | 3.37 us | 7, 0, 1 | 2.87 us | 0, 0, 0 | 2.8 us |
+| ff_cold_lowrc | 2.49 us | 2, 0, 0 | 2.33 us | 0, 0, 0 | 5.1 us |
+| ss_cold_highrc | 4.93 us | 13, 0, 0 | 3.22 us | 0, 0, 0 | 1.0 us |
+| ff_cold_highrc | | | 3.22 us | 0, 0, 0 | 6.7 us |
 
 The first-cut column is `signoff sim signoff/ardvane.toml startup` on the first cut, with
 the swing count added afterwards; ff_cold_highrc was not a corner then. On the 100 us ramp the
@@ -126,22 +165,26 @@ transistors at -20 C and 1.32 V with high passives give the lowest untrimmed 10 
 of the fast corners, so that crossing is kept as the corner ff_cold_highrc and runs in CI.
 Fast transistors at 85 C and 1.08 V with typical passives ran every bench once outside CI, on
 the extracted core, with `signoff sim` and a scratch configuration that adds that corner, at
-commit b9d1bf4. Every row is met:
+commit 1a13a93:
 
 | figure | value |
 | --- | --- |
 | trim codes, 10 MHz and low range | 6 and 7 |
-| transimpedance, bandwidth, low-range bandwidth | 60.09 dBOhm, 9.93 MHz (9.78 to 9.96 over 20 mismatch samples), 2.58 MHz |
+| transimpedance, bandwidth, low-range bandwidth | 60.09 dBOhm, 9.92 MHz (9.76 to 9.95 over 20 mismatch samples), 2.58 MHz |
 | rejection at 50 MHz, low range at 12.5 MHz | 24.0 dB, 28.6 dB |
-| input impedance, 10 MHz product, noise | 9.1 Ohm, 0.14 uA, 192 nA |
-| margins (TIA, TIA CM, rejamp, rejamp CM, low range) | 62.4, 57.0, 62.5, 81.0, 61.6 deg |
-| step settling, start-up, swings, power | 89 ns, 2.88 us, 0, 0, 0, 9.31 mW |
+| input impedance, 10 MHz product, noise | 9.1 Ohm, 0.15 uA, 192 nA |
+| margins (TIA, TIA CM, rejamp, rejamp CM, low range) | 62.5, 57.5, 62.6, 81.0, 61.6 deg |
+| step settling | 89 ns |
 | trim span, 10 MHz and low range | 1.70 and 1.89 |
 
-The model bench did not complete there. Its rail-limit fit stops, because in the TIA's swing
-run outn still moves faster than the 10 V/us that the fit takes as settled (about 10.6 V/us
-late in the window). That crossing is not a model corner, and the item stands in
-`signoff/pending`.
+Every row that ran is met. The startup bench stops at its own check that every amplifier
+node ends within 50 mV of VCM: the TIA outputs end at 0.558 V against 0.500 V. That is the
+cost of the 20 kOhm CMFB degeneration that holds the TIA common-mode margin under the trim
+(design notes, TIA op-amp); with 16 kOhm the same run at commit b9d1bf4 ended 47 mV high
+and started in 2.88 us with no rejamp swings and 9.31 mW. The model bench did not complete
+there either. Its rail-limit fit stops, because in the TIA's swing run outn still moves
+faster than the 10 V/us that the fit takes as settled (about 10.6 V/us late in the window).
+Neither corner runs in CI, and both items stand in `signoff/pending`.
 
 ### Drawn core
 
@@ -169,34 +212,35 @@ with KLayout's Python module in `PYTHON_EXE`); it is a generated file.
 
 ### CI time
 
-The clean-clone run of `.ci/run` at commit e9c00e6 (empty HOME, CI=true, 8 cores) took
-9 min 45 s: pytest (97 tests) in 4 s, `signoff run signoff/ardvane.toml` with its spec check
-in 7.2 min and its two faults in 1.8 min, and `signoff run signoff/rejamp.toml` in half a
-minute. The tables above and in the datasheet give the figures of that run. CPU time of each
-part in that run, summed over its runs:
+The clean-clone run of `.ci/run` at commit 1a13a93 (empty HOME, CI=true, 8 cores) took
+16 min 23 s and 101 CPU minutes: pytest (129 tests) in 5 s, `signoff run
+signoff/ardvane.toml` with its spec check in 11.5 min and its two faults in 4.1 min, and
+`signoff run signoff/rejamp.toml` in under a minute. The tables above and in the datasheet
+give the figures of that run. CPU time of each part in that run, summed over its runs:
 
 | part | runs | CPU minutes |
 | --- | --- | --- |
-| ac (with 20 mismatch samples) | 27 | 0.9 |
-| ac_low | 7 | 0.2 |
+| ac (with 20 mismatch samples) | 27 | 1.4 |
+| ac_low | 7 | 0.9 |
 | noise | 2 | 0.1 |
-| im3 | 7 | 15.7 |
-| function | 7 | 13.3 |
-| loops | 7 | 2.4 |
-| step | 7 | 2.3 |
-| startup | 7 | 11.9 |
-| model (fits, both filters, two blocker transients) | 7 | 6.9 |
-| fault in the CTIA bank (ac at seven corners) | 7 | 0.2 |
-| fault in the TIA model (model at seven corners) | 7 | 6.1 |
-| rejamp: open_loop at five corners | 5 | 0.5 |
+| im3 | 7 | 17.8 |
+| function | 7 | 15.9 |
+| loops | 7 | 6.6 |
+| step | 7 | 3.6 |
+| startup | 7 | 14.6 |
+| trim (every code in both ranges) | 7 | 10.8 |
+| model (fits, swing runs, both filters, two blocker transients) | 7 | 14.4 |
+| fault in the CTIA bank (ac at seven corners) | 7 | 0.3 |
+| fault in the TIA model (model at seven corners) | 7 | 14.2 |
+| rejamp: open_loop at five corners | 5 | 0.6 |
 
 The CPU minutes are the times from each run folder's deck (or, for the model bench, its first
 file) to its last log. `make layout`, DRC, LVS, extraction and the layout fault of rejamp run
-no ngspice and are left out; together they took under half a minute of wall time.
-
-The filter benches on the extracted core, whose fingers are separate devices, took 47 CPU
-minutes in that run; the schematic was not timed again. In every bench the operating point now solves in DC
-at every corner, from the node sets in `benches/nodeset.inc`.
+no ngspice and are left out; together they took under half a minute of wall time. Against the
+earlier 9 min 45 s, the trim bench, the calibration run at the head of every bench and the
+model's swing runs added most of the time. On a 2-core machine the same 101 CPU minutes would
+take about 50 minutes of the 120 allowed. In every bench the operating point solves in DC at
+every corner, from the node sets in `benches/nodeset.inc`.
 
 ## Pins
 
