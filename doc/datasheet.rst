@@ -414,6 +414,27 @@ path, and the first-stage limits are scaled by the same ratio so that the model'
 runs out at the same input swing as the transistors'. The second-stage limits are the output
 currents with the first-stage node moved by 0.3 vdd each way.
 
+Each output's rail limit splits the output stage's current into a push and a pull part, and
+scales each part by the share of its current that the output device can give with the room
+left to its own rail, x / (1 + x^4)^(1/4) with x = (room - headroom) / soft. The share grows
+linearly near the rail, as a device in triode does, reaches the full current well away from
+it, and turns negative past the rail, so the device then holds the output back. Each
+first-stage node stops at three times the swing that turns the output stage fully on.
+Unbounded, it would wind up to isrc1 / g1, about 10 V in rejamp, while an output sits on a
+rail, and recover far later than the transistors.
+
+The swing runs (``benches/tia_swing.sp`` and ``benches/rejamp_swing.sp``) overdrive the
+inputs both ways, so that one output sits on each rail, and a current ramp of up to 8 mA then
+draws each output away from its rail. The device's share is the pin current plus g2 times the
+output's distance from VCM, over the stage's source or sink limit. The room is then a straight
+line in the inverse of the share function, with soft as its slope and headroom as its
+intercept. Each output is fitted on its own and the two are averaged. The fit fails when an
+output still slews, covers less than a tenth of its device's current, or leaves a residual
+above 10 mV. The swing error in the first table is the largest difference of either output
+between the transistors' swing run and the model's over the fit windows. In rejamp it comes
+from the output rising onto vdd with Cfb as its load, which the model brings there later than
+the transistors do.
+
 Blocker sweeps
 --------------
 

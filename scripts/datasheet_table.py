@@ -69,37 +69,6 @@ def list_table(header, rows):
     return lines
 
 
-RAIL_LIMIT_TEXT = """
-Each output of both macromodels carries a smooth rail limit. The output stage's current is split
-into a push and a pull part, and each part is scaled by the share of its current that the output
-device can give with the room left to its own rail, x / (1 + x^4)^(1/4) with
-x = (room - headroom) / soft. The share grows linearly near the rail, as a device in triode does,
-reaches the full current well away from it, and turns negative past the rail, so the device then
-holds the output back. Each first-stage node stops at three times the swing that turns the output
-stage fully on. Unbounded, it would wind up to isrc1 / g1, about 10 V in rejamp, while an output
-sits on a rail, and recover far later than the transistors.
-
-The bench model fits headroom and soft from a swing run of each amplifier in its own feedback
-network with its real load (``benches/tia_swing.sp`` and ``benches/rejamp_swing.sp``). The inputs
-are overdriven both ways, so one output sits on each rail, and a current ramp of up to 8 mA then
-draws each output away from its rail. The device's share is the pin current plus g2 times the
-output's distance from VCM, over the stage's source or sink limit. The room is then a straight
-line in the inverse of the share function, with soft as its slope and headroom as its intercept.
-Each output is fitted on its own and the two are averaged. The fit fails when an output still
-slews, covers less than a tenth of its device's current, or leaves a residual above 10 mV. The
-swing error is the largest difference of either output between the transistors' swing run and
-the model's over the fit windows. In rejamp it comes from the output rising onto vdd with Cfb
-as its load, which the model brings there later than the transistors do.
-
-The 5 mA blocker at 20 MHz asks the TIA for more swing than the rails allow, and there the model
-now compresses the 1 MHz gain as the transistors do, by somewhat less (table below). The first
-stage keeps its limit function with no third-order term, since neither the limit run nor the
-swing run holds a moderate drive to fit one from. With the rail limit and the bounded
-first-stage nodes, the model's input impedance under the 5 mA, 50 MHz blocker comes within 3% of
-the transistors', where the earlier model overstated it by 20%.
-"""
-
-
 def model_tables(runs, corners, run_name):
     """Agreement and stretch figures at each corner, then the branches and elements at tt."""
     figures = {corner: printed(runs / corner / "command.log") for corner in corners}
@@ -115,7 +84,7 @@ def model_tables(runs, corners, run_name):
                      f"{max(f['tia_y21_error_pct'], f['tia_y22_error_pct']):.1f} / {max(f['rej_y21_error_pct'], f['rej_y22_error_pct']):.1f}",
                      f"{f['tia_swing_error_mv']:.0f} / {f['rej_swing_error_mv']:.0f}"])
     lines += list_table(header, rows)
-    lines += ["", *RAIL_LIMIT_TEXT.strip().splitlines(), "", "Rail limits at each corner (mV):", ""]
+    lines += ["", "Rail limits at each corner (mV):", ""]
     rails = ("headroom_vdd", "soft_vdd", "headroom_vss", "soft_vss")
     rows = [[corner, *(f"{figures[corner][f'{amplifier}_{name}_mv']:.1f}" for amplifier in ("tia", "rej") for name in rails)]
             for corner in corners]
