@@ -111,7 +111,7 @@ TIA op-amp
 - **Common-mode margin at ss_hot_lowrc.** With 10 kOhm of CMFB degeneration the loop kept
   42 degrees there; 16 kOhm gives 46.8 and still leaves no low state at ss cold, with the
   output common mode within 31 mV of VCM at every corner.
-- **Common-mode margin under the trim.** The first clean-clone run with the trim read
+- **Common-mode margin under the trim.** The first clean-clone run with the trim (commit cf87ede) read
   tia_cm_pm at 44.85 degrees at ss_hot_lowrc, where the calibration picks code 12 (CTIA at
   1.17 of nominal). CTIA loads the TIA outputs in common mode, and the margin there fell
   about 0.3 degrees a code (48.6 at code 0, 46.6 at code 6). A 100 pF larger Chf to ground
@@ -399,3 +399,26 @@ Macromodels
   transistors' for the same input. The stage currents now bend into their limits over about
   the last tenth, and the first-stage limits are scaled by the fitted over the drawn gm1, so
   that both run out at the same input swing. The model then reads 10.4 Ohm.
+- **The macromodels could not clip.** Neither model used its supply pins, and the output
+  limits came from runs with the outputs held. In the review's case (third review, finding
+  5) a 5 mA blocker at 20 MHz, which asks for 1.48 V of differential swing, left the model's
+  1 MHz gain at 60.018 dBOhm where the transistors compress to 59.90. Each output now fades into a smooth rail limit fitted from
+  a swing run, and the common-mode hold runs through the limited output stage.
+- **The swing decks called a probe cell that was never composed.** They named the probed
+  amplifier, which only the limit decks build, and ngspice stopped on an unknown subcircuit.
+  The swing decks call the plain amplifier, so the same deck also runs on the macromodel.
+- **rejamp's first-stage node wound up.** With an output on a rail, the model's first-stage
+  node ran towards isrc1 / g1, about 10 V, and recovered hundreds of nanoseconds after the
+  transistors, so the swing error read 802 mV. Each first-stage node now stops at three times
+  the swing that turns the output stage fully on, which brought the error to about 90 mV and
+  the input impedance under a 5 mA, 50 MHz blocker from 10.39 Ohm to within 2 % of the
+  transistors'.
+- **The rail limit moved the small-signal check.** At VCM the smooth limit trims gm2 by about
+  0.2 %, which failed the test that holds the compiled model's two-port to its element
+  equations. That test now sets a sharp limit, and the clip tests weaken the common-mode
+  hold, since it now shares the output stage's limit.
+- **The swing fit refuses the fast, hot, low-supply crossing.** At ff, 85 C and 1.08 V the
+  TIA's output still moves at about 10.6 V/us late in the fit window, against the 10 V/us that
+  the fit takes as settled, so the model bench stops there. The crossing is not a model
+  corner and is listed in ``signoff/pending``.
+
