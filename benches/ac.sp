@@ -1,13 +1,13 @@
 Ardvane small-signal response, 10 MHz range
 .include cells/ardvane.sp
-.param range_level=0
+.param range_level=0 wide_level=0
 
 * CORE UNDER XCORE
 * The same nesting as ardvane, so that the shared node sets reach the core.
-.subckt ardvane_split inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
+.subckt ardvane_split inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
-Xcore inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
+Xcore inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
 + ardvane_core
@@ -18,6 +18,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+Vwide wide_drive 0 {wide_level*vdd}
+Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * SOURCE
@@ -26,7 +28,7 @@ Rsource inp inn 2k
 Csource inp inn 2p
 
 * FILTER WITH ITS BRANCHES ON AMMETERS
-Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
+Xdut inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd 0
 + outp outn rfbp rfbn rfbp rfbn
 + tiap tian chfp chfn rejp rejn vdd vdd
 + ardvane_split

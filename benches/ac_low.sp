@@ -1,12 +1,14 @@
 Ardvane small-signal response, 2.5 MHz range
 .include cells/ardvane.sp
-.param range_level=1
+.param range_level=1 wide_level=0
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+Vwide wide_drive 0 {wide_level*vdd}
+Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * SOURCE
@@ -14,7 +16,7 @@ Iin inn inp dc 0 ac 1
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k

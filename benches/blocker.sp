@@ -1,12 +1,14 @@
 Ardvane 1 MHz gain and input impedance under a blocker, 10 MHz range
 .include cells/ardvane.sp
-.param range_level=0 blocker_ma=1 blocker_mhz=50
+.param range_level=0 wide_level=0 blocker_ma=1 blocker_mhz=50
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+Vwide wide_drive 0 {wide_level*vdd}
+Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * 100 UA TONE AND THE BLOCKER
@@ -14,7 +16,7 @@ Itone inn inp dc 0 sin(0 100u 1meg)
 Iblocker inn inp dc 0 sin(0 {blocker_ma*1m} {blocker_mhz*1meg})
 Rsource inp inn 2k
 Csource inp inn 2p
-Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0 ardvane
+Xdut inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd 0 ardvane
 
 * LOAD
 Rloadp outp 0 10k

@@ -11,8 +11,11 @@ XCcal cal_rc 0 cap_cmim w=170.7u l=170.7u
 * centre and slope fitted for each range from the trim bench at the seven corners.
 .param replica_nominal=22.13n replica_tau=22.13n
 .param map_centre=6.34 map_slope=27.3 map_centre_low=7.25 map_slope_low=25.2
+.param map_centre_wide=6.34 map_slope_wide=27.3
 .param trim_code={max(0, min(15, floor(0.5 + (range_level
 + ? map_centre_low + map_slope_low * ln(replica_nominal / replica_tau)
++ : wide_level
++ ? map_centre_wide + map_slope_wide * ln(replica_nominal / replica_tau)
 + : map_centre + map_slope * ln(replica_nominal / replica_tau)))))}
 .csparam cal_hz=7.2meg trim_applied={trim_code}
 

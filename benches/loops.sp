@@ -1,10 +1,11 @@
-Ardvane loop gains by Tian's method, both ranges
+Ardvane loop gains by Tian's method, every range
 .include cells/ardvane.sp
 
 * Runs 1 to 8 break the TIA and then the rejamp outputs: differential voltage and current
 * injections, then common-mode ones. The n-side sources turn by 180 degrees for the
 * differential runs.
-.param run=0 range_level=0
+.param run=0 mode=0
+.param range_level={mode == 1 ? 1 : 0} wide_level={mode == 2 ? 1 : 0}
 .param tia_v={(run==1 || run==3) ? 1 : 0}
 .param tia_i={(run==2 || run==4) ? 1 : 0}
 .param rej_v={(run==5 || run==7) ? 1 : 0}
@@ -13,10 +14,10 @@ Ardvane loop gains by Tian's method, both ranges
 
 * CORE UNDER XCORE
 * The same nesting as ardvane, so that the shared node sets reach the core.
-.subckt ardvane_split inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
+.subckt ardvane_split inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
-Xcore inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd vss
+Xcore inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd vss
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + vg_tiap vg_tian vg_chfp vg_chfn vg_rejp vg_rejn vdd_tia vdd_rej
 + ardvane_core
@@ -27,6 +28,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 {range_level*vdd}
 Rrange range range_lo 1k
+Vwide wide_drive 0 {wide_level*vdd}
+Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * SOURCE
@@ -34,7 +37,7 @@ Rsource inp inn 2k
 Csource inp inn 2p
 
 * FILTER WITH BOTH AMPLIFIER OUTPUTS BROKEN
-Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
+Xdut inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd 0
 + tia_outp tia_outn rej_outp rej_outn rfbp rfbn
 + inp inn inp inn inp inn vdd vdd
 + ardvane_split
@@ -68,16 +71,19 @@ let replica_tau = imag(1 / v(cal_rc)) / (2 * pi * cal_hz)
 alterparam replica_tau = $&replica_tau
 reset
 echo "trim_code = $&trim_applied"
-alterparam range_level=1
+alterparam mode=1
 reset
 echo "trim_code_low = $&trim_applied"
-alterparam range_level=0
+alterparam mode=2
+reset
+echo "trim_code_wide = $&trim_applied"
+alterparam mode=0
 reset
 
 set appendwrite
-foreach level 0 1
+foreach level 0 1 2
   foreach step 1 2 3 4 5 6 7 8
-    alterparam range_level=$level
+    alterparam mode=$level
     alterparam run=$step
     reset
     ac dec 40 10k 3g

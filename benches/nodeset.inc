@@ -1,5 +1,6 @@
 * Node sets for the filter under xdut.xcore, one line per node fitted to the solved points at
-* the six corners in both ranges. Every bench that includes this file sets range_level first.
+* the six corners in both ranges. Every bench that includes this file sets range_level and
+* wide_level first.
 * The Schmitt trigger in range_driver is bistable, so with no state given the first Newton pass
 * lands between its branches and ngspice falls back to a transient operating point. At ss and
 * -20 C the amplifiers need a start within about 30 mV, so the fit leans to the cold corners.
@@ -13,6 +14,17 @@
 .nodeset v(xdut.xcore.xdriver.sel_pre)={range_level ? 0 : vdd}
 .nodeset v(xdut.xcore.sel)={range_level ? vdd : 0}
 .nodeset v(xdut.xcore.sel_b)={range_level ? 0 : vdd}
+.nodeset v(xdut.xcore.xdriver.wide_p)={wide_level ? 0.21 : vdd}
+.nodeset v(xdut.xcore.xdriver.wide_n)={wide_level ? 0 : vdd - 0.22}
+.nodeset v(xdut.xcore.xdriver.wide_b)={wide_level ? 0 : vdd}
+.nodeset v(xdut.xcore.xdriver.wide_on)={vdd * wide_level * (1 - range_level)}
+.nodeset v(xdut.xcore.xdriver.main_pre)={vdd * (1 - wide_level * (1 - range_level))}
+.nodeset v(xdut.xcore.xdriver.wide_pre)={vdd * wide_level * (1 - range_level)}
+.nodeset v(xdut.xcore.main_ctia)={vdd * (1 - wide_level * (1 - range_level))}
+.nodeset v(xdut.xcore.main_cfb)={vdd * (1 - wide_level * (1 - range_level))}
+.nodeset v(xdut.xcore.main_chf)={vdd * (1 - wide_level * (1 - range_level))}
+.nodeset v(xdut.xcore.main_rej)={vdd * (1 - wide_level * (1 - range_level))}
+.nodeset v(xdut.xcore.wide)={vdd * wide_level * (1 - range_level)}
 
 * BIAS
 .nodeset v(iref)={-0.58*vdd + 1.25}

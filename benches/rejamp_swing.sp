@@ -8,14 +8,18 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vrange range 0 0
 Rrange range range_lo 1k
-Xdriver range_lo 0 0 0 0 sel sel_b
+Vwide wide_drive 0 0
+Rwide wide_drive range_wide 1k
+Xdriver range_lo range_wide 0 0 0 0 sel sel_b
++ main_ctia main_cfb main_chf main_rej wide
 + ctia_on0 ctia_on1 ctia_on2 ctia_on3 ctia_off0 ctia_off1 ctia_off2 ctia_off3
++ ctia_main_on0 ctia_main_on1 ctia_main_on2 ctia_main_on3 ctia_main_off0 ctia_main_off1 ctia_main_off2 ctia_main_off3
 + ctia_low_on0 ctia_low_on1 ctia_low_on2 ctia_low_on3 ctia_low_off0 ctia_low_off1 ctia_low_off2 ctia_low_off3
 + vdd 0 range_driver
 Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd 0 bias
 
 * AMPLIFIER ON OUTPUT AMMETERS
-Xdut inp inn poutp poutn poutp poutn vcm irej1 irej2 vdd 0 rejamp
+Xdut inp inn poutp poutn poutp poutn vcm irej1 irej2 wide vdd 0 rejamp
 Vmeteroutp poutp outp 0
 Vmeteroutn poutn outn 0
 

@@ -1,6 +1,6 @@
 Ardvane start-up: fast and slow supply ramps, late reference
 .include cells/ardvane.sp
-.param ramp=1u iref_delay=0 range_level=0
+.param ramp=1u iref_delay=0 range_level=0 wide_level=0
 
 * SUPPLY, REFERENCE AND RANGE, AMPLIFIER SUPPLIES ON AMMETERS
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -9,13 +9,15 @@ Vrej vdd vdd_rej 0
 Iref vdd iref pwl(0 0 {iref_delay} 0 {iref_delay+100n} 10u)
 Vrange range 0 0
 Rrange range range_lo 1k
+Ewide wide_drive 0 vdd 0 {wide_level}
+Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * SOURCE
 Rsource inp inn 2k
 Csource inp inn 2p
 
-Xdut inp inn outp outn iref range_lo trim0 trim1 trim2 trim3 vdd 0
+Xdut inp inn outp outn iref range_lo range_wide trim0 trim1 trim2 trim3 vdd 0
 + outp outn rfbp rfbn rfbp rfbn
 + inp inn inp inn inp inn vdd_tia vdd_rej
 + ardvane_core

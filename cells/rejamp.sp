@@ -1,4 +1,4 @@
-.subckt rejamp inp inn outp outn sensep sensen vcm ibias1 ibias2 vdd vss
+.subckt rejamp inp inn outp outn sensep sensen vcm ibias1 ibias2 wide vdd vss
 
 * FIRST STAGE BIAS
 XMbias1 ibias1 ibias1 vss vss sg13_lv_nmos w=8u l=1u ng=1 $ 2.5 uA/um, same density as the tail
@@ -70,11 +70,20 @@ XRholdn lower_n quiet vss rppd w=0.5u l=190u b=0 $ 100 kOhm
 
 * COMPENSATION
 XCcompp1 outp comp_p cap_cmim w=23.32u l=23.32u $ 1.6 pF in two units, grows with the pair gm to hold the crossover near 40 MHz
-XCcompp2 outp comp_p cap_cmim w=23.32u l=23.32u
+XCcompp2 outp comp_main_p cap_cmim w=23.32u l=23.32u $ the unit that the 20 MHz range drops
 XRzerop comp_p drive_p vss rppd w=2u l=2.9u b=0 $ 400 Ohm
 XCcompn1 outn comp_n cap_cmim w=23.32u l=23.32u $ 1.6 pF
-XCcompn2 outn comp_n cap_cmim w=23.32u l=23.32u
+XCcompn2 outn comp_main_n cap_cmim w=23.32u l=23.32u
 XRzeron comp_n drive_n vss rppd w=2u l=2.9u b=0 $ 400 Ohm
+
+* COMPENSATION SWITCH
+* The second unit drops out in the 20 MHz range, where the crossover must double. The switch
+* sits at the zero resistor, one PMOS Vsg below vdd, where a PMOS with its gate at 0 V has
+* more drive than an NMOS.
+XMcompswp comp_p wide comp_main_p vdd sg13_lv_pmos w=160u l=0.13u ng=16 $ 130 Ohm at ss cold, beside the 400 Ohm Rzero
+XMcompswn comp_n wide comp_main_n vdd sg13_lv_pmos w=160u l=0.13u ng=16
+XMcompholdp comp_main_p wide outp vss sg13_lv_nmos w=0.15u l=5u ng=1 $ holds the off plate to its far plate
+XMcompholdn comp_main_n wide outn vss sg13_lv_nmos w=0.15u l=5u ng=1
 
 * COMMON-MODE FEEDBACK
 * The sense gates take their own pins, joined to the outputs one level up, so that a probe at

@@ -1,4 +1,4 @@
-.subckt tia_opamp inp inn outp outn sensep sensen vcm ibias1 ibias2 sel sel_b vdd vss
+.subckt tia_opamp inp inn outp outn sensep sensen vcm ibias1 ibias2 sel sel_b wide vdd vss
 
 * FIRST STAGE BIAS
 XMB1 ibias1 ibias1 vss vss sg13_lv_nmos w=20u l=2u ng=2 ; 1 uA/um, L 2 um for a stiff tail
@@ -36,8 +36,18 @@ XRB2 ibias2 gate_nn vss rppd w=0.5u l=380u b=0
 * COMPENSATION
 XRC1 stage1n comp_p vss rppd w=1u l=0.5u b=0 ; 200 Ohm
 XRC2 stage1p comp_n vss rppd w=1u l=0.5u b=0
-XCC1 comp_p outp cap_cmim w=44.7u l=44.7u ; 3 pF, scaled with the pair gm
-XCC2 comp_n outn cap_cmim w=44.7u l=44.7u
+XCC1 comp_p outp cap_cmim w=31.6u l=31.6u ; 1.5 pF, half of the 3 pF scaled with the pair gm
+XCC2 comp_n outn cap_cmim w=31.6u l=31.6u
+
+* MAIN MILLER BANK
+* Off in the 20 MHz range, where the crossover must double. The switch sits at the Rc node, one
+* PMOS Vsg below vdd, where a PMOS with its gate at 0 V has more drive than an NMOS.
+XMW1 comp_p wide comp_main_p vdd sg13_lv_pmos w=300u l=0.13u ng=30 ; 70 Ohm at ss cold, beside the 200 Ohm Rc
+XMW2 comp_n wide comp_main_n vdd sg13_lv_pmos w=300u l=0.13u ng=30
+XMWH1 comp_main_p wide outp vss sg13_lv_nmos w=0.15u l=5u ng=1 ; holds the off plate to its far plate
+XMWH2 comp_main_n wide outn vss sg13_lv_nmos w=0.15u l=5u ng=1
+XCM1 comp_main_p outp cap_cmim w=31.6u l=31.6u ; 1.5 pF
+XCM2 comp_main_n outn cap_cmim w=31.6u l=31.6u
 
 * LOW RANGE MILLER BANK
 * The switch sits at the first-stage node, which swings least but lies one PMOS Vsg below vdd,
@@ -90,6 +100,8 @@ Cwire_bank_switch_p bank_switch_p vss 5f ; estimated wire load
 Cwire_bank_switch_n bank_switch_n vss 5f ; estimated wire load
 Cwire_bank_p bank_p vss 10f ; estimated wire load
 Cwire_bank_n bank_n vss 10f ; estimated wire load
+Cwire_comp_main_p comp_main_p vss 10f ; estimated wire load
+Cwire_comp_main_n comp_main_n vss 10f ; estimated wire load
 Cwire_tail tail vss 30f ; estimated wire load
 Cwire_pair_n pair_n vss 15f ; estimated wire load
 Cwire_pair_p pair_p vss 15f ; estimated wire load

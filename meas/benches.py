@@ -38,6 +38,20 @@ def ac(folder, low=False):
         _show(f"b_{name}_ms", admittance.imag * 1e3)
 
 
+def ac_wide(folder):
+    frequency, vectors = read_ac(folder / "ac_wide.txt", ("vout", "vin", *BRANCHES))
+    transimpedance, impedance = vectors["vout"], vectors["vin"]
+    _show("tz_1mhz_dbohm", figures.db(figures.at(frequency, transimpedance, 1e6)))
+    _show("bw_mhz", figures.bandwidth(frequency, transimpedance) / 1e6)
+    _show("rejection_100mhz_db", figures.rejection_db(frequency, transimpedance, 100e6))
+    worst, where = figures.largest(frequency, figures.without_shunt(frequency, impedance, *SOURCE), 80e6, 400e6)
+    _show("zin_max_ohm", worst)
+    _show("zin_max_freq_mhz", where / 1e6)
+    for name, admittance in branch_admittances(frequency, vectors, (100e6, 200e6)).items():
+        _show(f"g_{name}_ms", admittance.real * 1e3)
+        _show(f"b_{name}_ms", admittance.imag * 1e3)
+
+
 def branch_admittances(frequency, vectors, points):
     """Each branch's admittance a side at the virtual ground, keyed BRANCH_FMHZ."""
     admittances = {}
@@ -115,9 +129,9 @@ def function(folder):
 
 def loops(folder):
     names = [f"{loop}_{quantity}{side}" for loop in ("tia", "rej") for quantity in "anig" for side in "pn"]
-    sweep, vectors = read_ac(folder / "loops.txt", names, sweeps=16)
+    sweep, vectors = read_ac(folder / "loops.txt", names, sweeps=24)
     margins = {}
-    for level in (0, 1):
+    for level in (0, 1, 2):
         for number, (loop, sign) in enumerate((("tia", -1), ("tia", 1), ("rej", -1), ("rej", 1))):
             voltage_run = 8 * level + 2 * number
             current_run = voltage_run + 1
@@ -130,14 +144,15 @@ def loops(folder):
             where, margin = figures.worst_margin(sweep, gain)
             name = loop + ("_cm" if sign > 0 else "")
             margins[name, level] = margin
-            suffix = "_low" if level else ""
+            suffix = ("", "_low", "_wide")[level]
             _show(f"{name}{suffix}_fc_mhz", where / 1e6)
             _show(f"{name}{suffix}_pm_deg", margin)
             if sign < 0:
                 loaded = figures.loaded_gain(half("a", voltage_run), half("n", voltage_run), -half("i", voltage_run),
                                              half("g", voltage_run), half("n", current_run))
                 _show(f"{loop}{suffix}_ugf_mhz", figures.unity_frequency(sweep, loaded) / 1e6)
-    _show("pm_low_deg", min(margin for (name, level), margin in margins.items() if level))
+    _show("pm_low_deg", min(margin for (name, level), margin in margins.items() if level == 1))
+    _show("pm_wide_deg", min(margin for (name, level), margin in margins.items() if level == 2))
 
 
 def step_size(time, output, name="the step run"):
@@ -229,7 +244,7 @@ def startup(folder):
     _show("rej_excursions_late", _excursions(time, waves))
 
 
-BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "noise": noise, "im3": im3,
+BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,
            "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim}
 
 

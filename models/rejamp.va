@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rejamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, vdd, vss);
-    inout inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, vdd, vss;
-    electrical inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, vdd, vss;
+module rejamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, wide, vdd, vss);
+    inout inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, wide, vdd, vss;
+    electrical inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, wide, vdd, vss;
     electrical drivep, driven, compp, compn;
 
     // The defaults are the fit at tt. The model bench writes every element at its own corner.

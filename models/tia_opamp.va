@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, vdd, vss);
-    inout inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, vdd, vss;
-    electrical inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, vdd, vss;
+module tia_opamp_macro(inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, wide, vdd, vss);
+    inout inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, wide, vdd, vss;
+    electrical inp, inn, outp, outn, sensep, sensen, vcm, ibias1, ibias2, sel, sel_b, wide, vdd, vss;
     electrical stage1p, stage1n, compp, compn;
 
     // The defaults are the fit at tt. The model bench writes every element at its own corner.

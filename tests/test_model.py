@@ -149,7 +149,7 @@ Vinp inp 0 dc 0.55 ac {{run==1 ? 0.5 : 0}}
 Vinn inn 0 dc 0.55 ac {{run==1 ? 0.5 : 0}} 180
 Voutp outp 0 dc 0.55 ac {{run==2 ? 0.5 : 0}}
 Voutn outn 0 dc 0.55 ac {{run==2 ? 0.5 : 0}} 180
-Xdut inp inn outp outn outp outn vcm vcm vcm 0 vcm vdd 0 tia_opamp
+Xdut inp inn outp outn outp outn vcm vcm vcm 0 vcm 0 vdd 0 tia_opamp
 .control
 set appendwrite
 foreach step 1 2
@@ -166,8 +166,8 @@ end
 
 
 PORTS = {
-    "tia_opamp": ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ibias1", "ibias2", "sel", "sel_b", "vdd", "vss"],
-    "rejamp": ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ibias1", "ibias2", "vdd", "vss"],
+    "tia_opamp": ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ibias1", "ibias2", "sel", "sel_b", "wide", "vdd", "vss"],
+    "rejamp": ["inp", "inn", "outp", "outn", "sensep", "sensen", "vcm", "ibias1", "ibias2", "wide", "vdd", "vss"],
 }
 
 
@@ -359,7 +359,7 @@ CLIP_RAILS = {"headroom_vdd": 50e-3, "soft_vdd": 100e-3, "headroom_vss": 80e-3, 
 
 
 def clipped_outputs(folder, name, load, farp, farn):
-    extra = "vcm vcm " if name == "tia_opamp" else ""
+    extra = "vcm vcm 0 " if name == "tia_opamp" else "0 "
     deck = CLIP_DECK.format(load=load, farp=farp, farn=farn, extra=extra, name=name)
     text = run_model(folder, name, dict(CLIP_RAILS), deck)
     levels = dict(re.findall(r"^v\((out[pn])\)\s*=\s*(\S+)", text, re.MULTILINE))
@@ -413,7 +413,7 @@ Vinp inp 0 {inp}
 Vinn inn 0 {inn}
 Voutp outp 0 0.55
 Voutn outn 0 0.55
-Xdut inp inn outp outn outp outn vcm vcm vcm vcm vcm vdd 0 tia_opamp
+Xdut inp inn outp outn outp outn vcm vcm vcm vcm vcm 0 vdd 0 tia_opamp
 .control
 op
 print v(n.xdut.ntia_opamp#stage1p) v(n.xdut.ntia_opamp#stage1n)
