@@ -3,7 +3,7 @@ CONFIGS := signoff/ardvane.toml signoff/rejamp.toml
 BENCHES := ac ac_low noise im3 function loops step startup
 TT := build/tt
 
-.PHONY: all results plots layout model sweeps blocker-transistors test pytest signoff clean
+.PHONY: all results plots layout model sweeps blocker-transistors range-switch test pytest signoff clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -65,6 +65,19 @@ sweeps: $(SWEEPS)/model.done
 blocker-transistors: $(SWEEPS)/model.done
 	python3 -m meas.sweep --root $(SWEEPS) --corner tt --transistors --csv doc/blocker_transistors_tt.csv \
 		--jobs 2 --run-name "$(SWEEP_RUN)"
+
+# RANGE CHANGES
+# Outside CI: a scratch configuration adds the range-change bench to the filter's, and the run
+# goes to build/signoff/range_switch.sim.range_switch.
+RANGE_SWITCH := build/range_switch.toml
+
+$(RANGE_SWITCH): signoff/ardvane.toml
+	@mkdir -p $(@D)
+	cp $< $@
+	printf '\n[[bench]]\nname = "range_switch"\ndeck = "benches/range_switch.sp"\npost = "python3 -m meas range_switch"\n' >> $@
+
+range-switch: $(RANGE_SWITCH) $(MODELS) $(LAYOUT)
+	signoff sim $(RANGE_SWITCH) range_switch --corner tt,ss_cold_highrc
 
 # WHOLE CHECK
 # signoff builds nothing, so the layout and the models come first. Every configuration runs

@@ -244,8 +244,49 @@ def startup(folder):
     _show("rej_excursions_late", _excursions(time, waves))
 
 
+# The range sequence of benches/range_switch.sp: the moment of each change and the range after it.
+RANGE_CHANGES = ((3e-6, "wide"), (7e-6, "low"), (11e-6, "main"), (15e-6, "low"), (19e-6, "wide"), (23e-6, "main"))
+RECOVERY_V = 2e-3  # 2 % of the tone at the outputs
+
+
+def range_switch(folder):
+    """Tone gain at the end of each range and the time the output takes to rejoin its tone after each change.
+
+    The tone of each range is read over the last microsecond before the next change, with its
+    offset, and the recovery is the time after the change until the output stays within
+    RECOVERY_V of that tone.
+    """
+    time, waves = read_tran(folder / "range_switch.txt", ("vout", "vcm_out"))
+    moments = [change for change, _ in RANGE_CHANGES] + [time[-1]]
+    ranges = ["main"] + [name for _, name in RANGE_CHANGES]
+    worst = 0.0
+    for index, name in enumerate(ranges):
+        start = moments[index - 1] if index else 0.0
+        stop = moments[index]
+        window = (stop - 1e-6, stop)
+        amplitude, phase = figures.tone(time, waves["vout"], 1e6, *window)
+        inside = (time >= window[0]) & (time < window[1])
+        offset = float(np.mean(waves["vout"][inside]))
+        _show(f"gain_{index}_{name}_dbohm", figures.db(amplitude / TONE_A))
+        if not index:
+            continue
+        span = (time >= start) & (time < stop)
+        residual = waves["vout"][span] - offset - amplitude * np.cos(2 * np.pi * 1e6 * time[span] + phase)
+        try:
+            recovery = figures.settle_time(time[span], residual, start, RECOVERY_V, final=0.0)
+        except BenchDataError:
+            recovery = stop - start
+        if recovery > stop - start - 1e-6:
+            raise BenchDataError(f"the output has not rejoined its tone {recovery * 1e6:.2f} us after the change at {start * 1e6:g} us")
+        worst = max(worst, recovery)
+        _show(f"recovery_{index}_{name}_us", recovery * 1e6)
+        _show(f"cm_peak_{index}_{name}_mv", float(np.max(np.abs(waves["vcm_out"][span]))) * 1e3)
+    _show("recovery_worst_us", worst * 1e6)
+
+
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,
-           "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim}
+           "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim,
+           "range_switch": range_switch}
 
 
 def main(argv):
