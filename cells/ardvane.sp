@@ -111,10 +111,10 @@ XChf vg_chfp vg_chfn cap_cmim w=289u l=289u         $ 125 pF, carries 100 to 200
 XChfgp vg_chfp vss cap_cmim w=365.1u l=365.1u           $ 200 pF, wide part
 XChfgn vg_chfn vss cap_cmim w=365.1u l=365.1u
 XChfmp vg_chfp chf_main_p cap_cmim w=365.1u l=365.1u    $ 200 pF, main bank switched at its grounded plate
-XMchfsp chf_main_p main_chf vss vss sg13_lv_nmos w=2400u l=0.13u ng=240  $ 0.29 Ohm at ss cold, 2 % of 200 pF at 50 MHz
+XMchfsp chf_main_p main_chf vss vss sg13_lv_nmos w=2800u l=0.13u ng=280  $ 0.24 Ohm at ss cold, under 2 % of 220 pF at 50 MHz
 XMchfhp chf_main_p wide vss vss sg13_lv_nmos w=0.15u l=5u
 XChfmn vg_chfn chf_main_n cap_cmim w=365.1u l=365.1u
-XMchfsn chf_main_n main_chf vss vss sg13_lv_nmos w=2400u l=0.13u ng=240
+XMchfsn chf_main_n main_chf vss vss sg13_lv_nmos w=2800u l=0.13u ng=280
 XMchfhn chf_main_n wide vss vss sg13_lv_nmos w=0.15u l=5u
 
 * REJECTION PATH
