@@ -52,9 +52,9 @@ XMNWPRE wide_pre main_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 Cwire_wide_pre wide_pre vss 20f                                     ; estimated wire load
 
 * MAIN-BANK DRIVERS
-* One buffer a bank, since each main switch is up to 2.4 mm of gate that the 10 MHz range
+* One buffer a bank, since a main switch is up to 2.8 mm of gate that the 10 MHz range
 * depends on. wide drives the amplifiers' compensation switches and every main-bank hold.
-XMPMCTIA main_ctia wide_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; about 20 pF of gate
+XMPMCTIA main_ctia wide_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; about 8 pF of gate
 XMNMCTIA main_ctia wide_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMPMCFB main_cfb wide_pre vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; about 25 pF of gate
 XMNMCFB main_cfb wide_pre vss vss sg13_lv_nmos w=6u l=0.13u ng=2
