@@ -19,7 +19,7 @@ Xdriver range_lo range_wide 0 0 0 0 sel sel_b
 Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd 0 bias
 
 * AMPLIFIER WITH ITS DRIVE NODES ON PINS
-Xdut inp inn outp outn outp outn vcm irej1 irej2 vdd 0 stagep stagen rejamp_probe
+Xdut inp inn outp outn outp outn vcm irej1 irej2 wide vdd 0 stagep stagen rejamp_probe
 XRdcp outn inp 0 rppd w=0.5u l=385u b=0
 XRdcn outp inn 0 rppd w=0.5u l=385u b=0
 

@@ -19,7 +19,7 @@ Xdriver range_lo range_wide 0 0 0 0 sel sel_b
 Xbias iref sel sel_b vcm itia1 itia2 irej1 irej2 vdd 0 bias
 
 * AMPLIFIER WITH ITS FIRST-STAGE NODES ON PINS
-Xdut inp inn outp outn outp outn vcm itia1 itia2 sel sel_b vdd 0 stagep stagen tia_opamp_probe
+Xdut inp inn outp outn outp outn vcm itia1 itia2 sel sel_b wide vdd 0 stagep stagen tia_opamp_probe
 XRtiap outn inp 0 rppd w=2u l=3.645u b=0
 XRtian outp inn 0 rppd w=2u l=3.645u b=0
 Rloadp outp 0 10k
