@@ -1,6 +1,7 @@
-Ardvane input-referred noise, 10 MHz range
+* Ardvane input-referred noise, 10 MHz range
+* The title is a comment, so that noise_wide.sp can include this deck whole.
 .include cells/ardvane.sp
-.param range_level=0 wide_level=0
+.param range_level=0 wide_level=0 noise_start_hz=10k noise_stop_hz=10meg
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -28,6 +29,7 @@ Cloadn outn 0 2p
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
 
+.csparam noise_start={noise_start_hz} noise_stop={noise_stop_hz}
 .control
 * CALIBRATION
 ac lin 1 $&cal_hz $&cal_hz
@@ -36,7 +38,7 @@ alterparam replica_tau = $&replica_tau
 reset
 echo "trim_code = $&trim_applied"
 
-noise v(outp,outn) iin dec 20 10k 10meg 1
+noise v(outp,outn) iin dec 20 $&noise_start $&noise_stop 1
 setplot noise1
 wrdata noise_density.txt inoise_spectrum
 setplot noise2

@@ -254,6 +254,38 @@ def test_noise_ranks_devices_by_their_own_totals(tmp_path, capsys, transistor, r
     assert [float(line.split()[4]) for line in lines] == pytest.approx([value * 1e9 for value, _ in expected], rel=1e-3)
 
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def noise_band_deck(deck):
+    """A plain 1 kOhm read by the noise sweep of benches/noise.sp, under the parameters of the given deck."""
+    body = (BENCHES / "noise.sp").read_text().splitlines()
+    kept = [line for line in body if line.startswith((".param", ".csparam")) or line.startswith("noise ")]
+    if deck != "noise.sp":
+        kept += [line for line in (BENCHES / deck).read_text().splitlines() if line.startswith(".param")]
+    sweep = [line for line in kept if line.startswith("noise ")]
+    assert len(sweep) == 1, f"benches/noise.sp holds {len(sweep)} noise sweeps"
+    return "\n".join(["Noise band of a plain 1 kOhm", *[line for line in kept if line not in sweep],
+                      "Iin inn inp dc 0 ac 1", "Rplain inp inn 1k", "Vtop inp outp 0", "Vbottom inn outn 0",
+                      "Rreference inn 0 1meg noisy=0", ".control", sweep[0], "setplot noise2", "print inoise_total",
+                      ".endc", ".end", ""])
+
+
+# 4 k T / R of 1 kOhm at 27 C, integrated flat from 10 kHz to each deck's stop
+@pytest.mark.parametrize("deck, stop_hz", [("noise.sp", 10e6), ("noise_wide.sp", 20e6)])
+def test_each_noise_deck_integrates_to_its_band_edge(tmp_path, deck, stop_hz):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "band.sp").write_text(noise_band_deck(deck))
+    done = subprocess.run(["ngspice", "-b", "band.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    totals = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("inoise_total")]
+    assert len(totals) == 1, done.stdout
+    expected = np.sqrt(4 * 1.380649e-23 * 300.15 / 1e3 * (stop_hz - 10e3))
+    assert totals[0] == pytest.approx(expected, rel=3e-4)
+
+
 def test_noise_refuses_shares_that_miss_the_total(tmp_path):
     (tmp_path / "noise_totals.txt").write_text(noise_totals(2e-7, 1e-7, 0.5e-7).replace("xrej.xm5.nsg13_lv_pmos = 5", "xrej.xm5.nsg13_lv_pmos = 9"))
     with pytest.raises(BenchDataError):
