@@ -1,6 +1,7 @@
-Ardvane 1 MHz gain and input impedance under a blocker, 10 MHz range
+* Ardvane 1 MHz gain and input impedance under a blocker, 10 MHz range
+* The title is a comment, so that function_wide.sp can include this deck whole.
 .include cells/ardvane.sp
-.param range_level=0 wide_level=0 blocker_ma=1 blocker_mhz=50
+.param range_level=0 wide_level=0 blocker_ma=1 blocker_mhz=50 tone_start_us=1.5
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -28,8 +29,9 @@ Cloadn outn 0 2p
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
 
-* At least 25 points a blocker period, on a grid that the tone window divides evenly.
-.csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n}
+* At least 25 points a blocker period, on a grid that the tone window divides evenly. The
+* tone is read over the last microsecond.
+.csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n} stop_s={(tone_start_us + 1) * 1u}
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(cal_rc)
@@ -41,7 +43,7 @@ alterparam replica_tau = $&replica_tau
 reset
 echo "trim_code = $&trim_applied"
 
-tran $&step_s 2.5u 0 $&step_s
+tran $&step_s $&stop_s 0 $&step_s
 linearize v(outp) v(outn) v(inp) v(inn)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

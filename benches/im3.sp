@@ -1,6 +1,8 @@
-Ardvane two-tone intermodulation, 10 MHz range
+* Ardvane two-tone intermodulation, 10 MHz range
+* The title is a comment, so that im3_wide.sp can include this deck whole.
 .include cells/ardvane.sp
-.param range_level=0 wide_level=0
+.param range_level=0 wide_level=0 tone_low_hz=50meg tone_high_hz=90meg
+.param settle_us=0.4 window_us=1
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -12,8 +14,8 @@ Rwide wide_drive range_wide 1k
 .include benches/calibration.inc
 
 * TWO 1 MA TONES
-Itone50 inn inp dc 0 ac 1 sin(0 1m 50meg)
-Itone90 inn inp dc 0 sin(0 1m 90meg)
+Itone_low inn inp dc 0 ac 1 sin(0 1m {tone_low_hz})
+Itone_high inn inp dc 0 sin(0 1m {tone_high_hz})
 Rsource inp inn 2k
 Csource inp inn 2p
 
@@ -28,6 +30,9 @@ Cloadn outn 0 2p
 * START NEAR VCM
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
+
+* The 10 MHz product repeats every 100 ns, so 1 us after 0.4 us of settling is coherent.
+.csparam stop_s={(settle_us + window_us) * 1u}
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(cal_rc)
@@ -44,8 +49,7 @@ let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata im3_ac.txt vout
 
-* The 10 MHz product repeats every 100 ns, so 1 us after 0.4 us of settling is coherent.
-tran 0.1n 1.4u 0 0.1n
+tran 0.1n $&stop_s 0 0.1n
 linearize v(outp) v(outn) v(inp) v(inn)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

@@ -11,6 +11,9 @@ BRANCHES = ("tia", "chf", "rej")
 STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
 TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
 TONE_WINDOW = (1.5e-6, 2.5e-6)
+TONE_WINDOW_WIDE = (0.5e-6, 1.5e-6)  # benches/function_wide.sp
+IM3_WINDOW = (0.4e-6, 1.4e-6)
+IM3_WINDOW_WIDE = (0.25e-6, 0.3e-6)  # benches/im3_wide.sp
 SOURCE = (2e3, 2e-12)  # the benches' source, across the inputs
 
 
@@ -100,29 +103,31 @@ def noise(folder):
         print(f"noise contributor {rank}: {device} {value * 1e9:.1f} nA rms, {100 * value ** 2 / whole ** 2:.1f}% of the power")
 
 
-def im3(folder):
+def im3(folder, tones=(50e6, 90e6), window=IM3_WINDOW):
+    """The product at 2 f1 - f2, referred to the input through the AC transimpedance there."""
+    product_hz = 2 * tones[0] - tones[1]
     frequency, response = read_ac(folder / "im3_ac.txt", ("vout",))
     time, waves = read_tran(folder / "im3_tran.txt", ("vout", "vin"))
-    gain = abs(figures.at(frequency, response["vout"], 10e6))
-    product, _ = figures.tone(time, waves["vout"], 10e6, 0.4e-6, 1.4e-6)
-    _show("im_10mhz_ua", product / gain * 1e6)
-    _show("im_out_10mhz_mv", product * 1e3)
-    for tone in (50e6, 90e6):
-        swing, _ = figures.tone(time, waves["vin"], tone, 0.4e-6, 1.4e-6)
+    gain = abs(figures.at(frequency, response["vout"], product_hz))
+    product, _ = figures.tone(time, waves["vout"], product_hz, *window)
+    _show(f"im_{product_hz / 1e6:.0f}mhz_ua", product / gain * 1e6)
+    _show(f"im_out_{product_hz / 1e6:.0f}mhz_mv", product * 1e3)
+    for tone in tones:
+        swing, _ = figures.tone(time, waves["vin"], tone, *window)
         _show(f"swing_{tone / 1e6:.0f}mhz_mv", swing * 1e3)
 
 
-def tone_gain_dbohm(time, vout):
+def tone_gain_dbohm(time, vout, window=TONE_WINDOW):
     """Gain of the 1 MHz tone of benches/blocker.sp, over the window that its time step divides evenly."""
-    wanted, _ = figures.tone(time, vout, 1e6, *TONE_WINDOW)
+    wanted, _ = figures.tone(time, vout, 1e6, *window)
     return figures.db(wanted / TONE_A)
 
 
-def function(folder):
+def function(folder, blocker_hz=50e6, window=TONE_WINDOW):
     # blocker.txt holds vin beside vout, for the input impedance of the blocker sweeps.
     time, waves = read_tran(folder / "blocker.txt", ("vout", "vin"))
-    blocker, _ = figures.tone(time, waves["vout"], 50e6, *TONE_WINDOW)
-    gain = tone_gain_dbohm(time, waves["vout"])
+    blocker, _ = figures.tone(time, waves["vout"], blocker_hz, *window)
+    gain = tone_gain_dbohm(time, waves["vout"], window)
     _show("tone_dbohm", gain)
     _show("blocker_rejection_db", gain - figures.db(blocker / 1e-3))
 
@@ -245,7 +250,9 @@ def startup(folder):
 
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,
-           "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim}
+           "im3_wide": lambda folder: im3(folder, (100e6, 180e6), IM3_WINDOW_WIDE), "function": function,
+           "function_wide": lambda folder: function(folder, 100e6, TONE_WINDOW_WIDE), "loops": loops, "step": step,
+           "startup": startup, "trim": trim}
 
 
 def main(argv):

@@ -290,3 +290,93 @@ def test_noise_refuses_shares_that_miss_the_total(tmp_path):
     (tmp_path / "noise_totals.txt").write_text(noise_totals(2e-7, 1e-7, 0.5e-7).replace("xrej.xm5.nsg13_lv_pmos = 5", "xrej.xm5.nsg13_lv_pmos = 9"))
     with pytest.raises(BenchDataError):
         benches.noise(tmp_path)
+
+
+# TONE BENCHES
+# Each synthetic output holds junk before its window and, in the window, decoys on other bins
+# of the same grid, so that a wrong window or a wrong bin reads a different answer.
+IM3_CASES = {
+    "im3": ((50e6, 90e6), 10e6, 1.4e-6, 0.4e-6, (40e6, 130e6)),
+    "im3_wide": ((100e6, 180e6), 20e6, 0.3e-6, 0.25e-6, (80e6, 260e6)),
+}
+
+
+def write_im3(folder, case, product_v, swings_v, end=None):
+    tones, product_hz, stop, start, decoys = IM3_CASES[case]
+    frequency = np.logspace(6, 8, 101)
+    write_ac(folder / "im3_ac.txt", frequency, [1000 / (1 + 1j * frequency / (2 * product_hz))])
+    time = np.arange(round((end or stop) / 0.1e-9) + 1) * 0.1e-9
+    junk = np.where(time < start, 0.3, 0.0)
+    vout = junk + product_v * np.cos(2 * np.pi * product_hz * time + 0.7)
+    vout += sum(0.5 * np.sin(2 * np.pi * tone * time) for tone in tones)
+    vout += sum(10 * product_v * np.sin(2 * np.pi * decoy * time) for decoy in decoys)
+    vin = junk + sum(swing * np.sin(2 * np.pi * tone * time) for swing, tone in zip(swings_v, tones))
+    vin += 0.02 * np.sin(2 * np.pi * product_hz * time)
+    np.savetxt(folder / "im3_tran.txt", np.column_stack([time, vout, time, vin]))
+
+
+@pytest.mark.parametrize("case", IM3_CASES)
+@pytest.mark.parametrize("swings_v", [(9e-3, 4e-3), (4e-3, 9e-3)])
+def test_im3_refers_the_product_to_the_input(tmp_path, capsys, case, swings_v):
+    tones, product_hz = IM3_CASES[case][:2]
+    write_im3(tmp_path, case, 0.2e-3, swings_v)
+    benches.BENCHES[case](tmp_path)
+    found = printed(capsys)
+    name = f"{product_hz / 1e6:.0f}mhz"
+    # The response is a single pole at twice the product's frequency.
+    assert found[f"im_{name}_ua"] == pytest.approx(0.2e-3 * np.sqrt(1.25) / 1000 * 1e6, rel=0.01)
+    assert found[f"im_out_{name}_mv"] == pytest.approx(0.2, rel=0.01)
+    for swing, tone in zip(swings_v, tones):
+        assert found[f"swing_{tone / 1e6:.0f}mhz_mv"] == pytest.approx(swing * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("case", IM3_CASES)
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_im3_refuses_a_missing_garbled_or_short_run(tmp_path, case, damage):
+    stop, start = IM3_CASES[case][2:4]
+    write_im3(tmp_path, case, 0.2e-3, (9e-3, 4e-3), end=start + 0.8 * (stop - start) if damage == "short" else None)
+    if damage == "missing":
+        (tmp_path / "im3_ac.txt").unlink()
+    elif damage == "garbled":
+        lines = (tmp_path / "im3_tran.txt").read_text().splitlines()
+        lines[-10] = lines[-10].replace(" ", " 1.0.3 ", 1)
+        (tmp_path / "im3_tran.txt").write_text("\n".join(lines))
+    with pytest.raises(BenchDataError):
+        benches.BENCHES[case](tmp_path)
+
+
+FUNCTION_CASES = {"function": (50e6, 100e6, 2.5e-6, 1.5e-6), "function_wide": (100e6, 50e6, 1.5e-6, 0.5e-6)}
+
+
+def write_blocker(path, case, tone_v, blocker_v, end=None):
+    blocker_hz, decoy_hz, stop, start = FUNCTION_CASES[case]
+    time = np.arange(round((end or stop) / 0.2e-9) + 1) * 0.2e-9
+    vout = np.where(time < start, 0.4, 0.0) + tone_v * np.sin(2 * np.pi * 1e6 * time - 0.3)
+    vout += blocker_v * np.sin(2 * np.pi * blocker_hz * time) + 4 * blocker_v * np.cos(2 * np.pi * decoy_hz * time)
+    vin = 8e-3 * np.sin(2 * np.pi * blocker_hz * time)
+    np.savetxt(path, np.column_stack([time, vout, time, vin]))
+
+
+@pytest.mark.parametrize("case", FUNCTION_CASES)
+def test_function_reads_the_tone_and_the_blocker_on_its_own_window(tmp_path, capsys, case):
+    write_blocker(tmp_path / "blocker.txt", case, 0.099, 0.063e-3 * 1000)
+    benches.BENCHES[case](tmp_path)
+    found = printed(capsys)
+    assert found["tone_dbohm"] == pytest.approx(20 * np.log10(990), abs=0.01)
+    assert found["blocker_rejection_db"] == pytest.approx(20 * np.log10(990) - 20 * np.log10(63), abs=0.05)
+
+
+@pytest.mark.parametrize("case", FUNCTION_CASES)
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_function_refuses_a_missing_garbled_or_short_run(tmp_path, case, damage):
+    stop = FUNCTION_CASES[case][2]
+    path = tmp_path / "blocker.txt"
+    write_blocker(path, case, 0.099, 0.063, end=stop - 0.2e-6 if damage == "short" else None)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
+        path.write_text("\n".join(lines))
+    with pytest.raises(BenchDataError):
+        benches.BENCHES[case](tmp_path)
