@@ -1,4 +1,4 @@
-Ardvane start-up: fast and slow supply ramps, late reference
+Ardvane start-up: fast and slow supply ramps, late reference, 20 MHz range
 .include cells/ardvane.sp
 .param ramp=1u iref_delay=0 range_level=0 wide_level=0
 
@@ -54,5 +54,14 @@ reset
 tran 5n 12u 0 5n
 linearize
 wrdata startup_late.txt v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.sump) v(xdut.sumn) v(rfbp) v(rfbn) i(vdd) i(vtia) i(vrej)
+
+* 20 MHZ RANGE
+alterparam iref_delay=0
+alterparam wide_level=1
+reset
+echo "trim_code_wide = $&trim_applied"
+tran 5n 10u 0 5n
+linearize
+wrdata startup_wide.txt v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.sump) v(xdut.sumn) v(rfbp) v(rfbn) i(vdd) i(vtia) i(vrej)
 .endc
 .end

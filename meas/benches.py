@@ -224,19 +224,24 @@ def _excursions(time, waves):
     return max(counts)
 
 
-def startup(folder):
-    time, waves = read_tran(folder / "startup.txt", STARTUP)
-    _show("settle_us", _settled(time, waves, 0.0) * 1e6)
-    _show("rej_excursions", _excursions(time, waves))
+def _power(time, waves, suffix=""):
+    """Supply power over the last microsecond, whole and split by amplifier."""
     late = time > time[-1] - 1e-6
     supply = np.mean(waves["vdd"][late])
     # The supply's current flows into its positive node; the ammeters' flows on into each amplifier.
     total = -np.mean(waves["idd"][late]) * supply * 1e3
     tia, rej = (np.mean(waves[name][late]) * supply * 1e3 for name in ("itia", "irej"))
-    _show("power_mw", total)
-    _show("power_tia_mw", tia)
-    _show("power_rej_mw", rej)
-    _show("power_rest_mw", total - tia - rej)
+    _show(f"power{suffix}_mw", total)
+    _show(f"power_tia{suffix}_mw", tia)
+    _show(f"power_rej{suffix}_mw", rej)
+    _show(f"power_rest{suffix}_mw", total - tia - rej)
+
+
+def startup(folder):
+    time, waves = read_tran(folder / "startup.txt", STARTUP)
+    _show("settle_us", _settled(time, waves, 0.0) * 1e6)
+    _show("rej_excursions", _excursions(time, waves))
+    _power(time, waves)
     _show("vcm_v", waves["vcm"][-1])
     _show("rej_in_cm_v", (waves["sump"][-1] + waves["sumn"][-1]) / 2)
     _show("rej_out_cm_v", (waves["rejp"][-1] + waves["rejn"][-1]) / 2)
@@ -247,6 +252,10 @@ def startup(folder):
     time, waves = read_tran(folder / "startup_late.txt", STARTUP)
     _show("settle_late_iref_us", _settled(time, waves, 3.1e-6) * 1e6)
     _show("rej_excursions_late", _excursions(time, waves))
+    time, waves = read_tran(folder / "startup_wide.txt", STARTUP)
+    _show("settle_wide_us", _settled(time, waves, 0.0) * 1e6)
+    _show("rej_excursions_wide", _excursions(time, waves))
+    _power(time, waves, "_wide")
 
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,

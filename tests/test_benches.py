@@ -82,10 +82,10 @@ AMPLIFIER = 1000 / (1 + 1j * FREQUENCY / 1e6)
 
 
 def write_loops(path, margins_by_run):
-    """Sixteen probe sweeps for loops with second poles placed to give the listed margins."""
+    """Eight probe sweeps a range for loops with second poles placed to give the listed margins."""
     columns = []
-    for level in (0, 1):
-        for second_pole, sign in margins_by_run[level]:
+    for runs in margins_by_run:
+        for second_pole, sign in runs:
             loop = two_pole_loop(1000, 1e6, second_pole)
             amplifier, network, current = injections(loop, 20.0, 1e-3 + 2j * np.pi * FREQUENCY * 10e-12)
             other = np.zeros_like(FREQUENCY)
@@ -108,59 +108,113 @@ def write_loops(path, margins_by_run):
     np.savetxt(path, np.vstack(rows))
 
 
+NORMAL = [(300e6, -1), (400e6, 1), (200e6, -1), (500e6, 1)]
+LOW = [(100e6, -1), (300e6, 1), (250e6, -1), (600e6, 1)]
+WIDE = [(450e6, -1), (350e6, 1), (700e6, -1), (550e6, 1)]
+
+
+def margin(pole):
+    return figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, pole))[1]
+
+
 @pytest.mark.parametrize("low_poles", [(100e6, 300e6), (300e6, 100e6)])
 def test_loops_reads_each_margin_and_the_worst_low_range_one(tmp_path, capsys, low_poles):
-    normal = [(300e6, -1), (400e6, 1), (200e6, -1), (500e6, 1)]
     low = [(low_poles[0], -1), (low_poles[1], 1), (250e6, -1), (600e6, 1)]
-    write_loops(tmp_path / "loops.txt", [normal, low])
+    write_loops(tmp_path / "loops.txt", [NORMAL, low, WIDE])
     benches.loops(tmp_path)
     found = printed(capsys)
-    for name, (pole, _) in zip(("tia", "tia_cm", "rej", "rej_cm"), normal):
-        assert found[f"{name}_pm_deg"] == pytest.approx(figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, pole))[1], abs=0.01)
+    for name, (pole, _) in zip(("tia", "tia_cm", "rej", "rej_cm"), NORMAL):
+        assert found[f"{name}_pm_deg"] == pytest.approx(margin(pole), abs=0.01)
     assert found["tia_ugf_mhz"] == pytest.approx(1000, rel=0.01)
     assert found["rej_low_ugf_mhz"] == pytest.approx(1000, rel=0.01)
-    worst = figures.worst_margin(FREQUENCY, two_pole_loop(1000, 1e6, 100e6))[1]
-    assert found["pm_low_deg"] == pytest.approx(worst, abs=0.01)
-    assert found["tia_low_pm_deg" if low_poles[0] < low_poles[1] else "tia_cm_low_pm_deg"] == pytest.approx(worst, abs=0.01)
+    assert found["pm_low_deg"] == pytest.approx(margin(100e6), abs=0.01)
+    assert found["tia_low_pm_deg" if low_poles[0] < low_poles[1] else "tia_cm_low_pm_deg"] == pytest.approx(margin(100e6), abs=0.01)
 
 
-def test_loops_refuses_a_short_file(tmp_path):
-    write_loops(tmp_path / "loops.txt", [[(300e6, -1)] * 4, [(300e6, -1)] * 4])
-    text = (tmp_path / "loops.txt").read_text().splitlines()
-    (tmp_path / "loops.txt").write_text("\n".join(text[: len(text) // 2]))
+# The worst wide margin sits in each loop in turn, with the others in a different order each time.
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2), (2, 0, 3, 1)])
+def test_loops_reads_the_worst_wide_range_margin(tmp_path, capsys, order):
+    poles = [(450e6, 700e6, 550e6, 150e6)[index] for index in order]
+    wide = [(pole, sign) for pole, (_, sign) in zip(poles, WIDE)]
+    write_loops(tmp_path / "loops.txt", [NORMAL, LOW, wide])
+    benches.loops(tmp_path)
+    found = printed(capsys)
+    for name, pole in zip(("tia", "tia_cm", "rej", "rej_cm"), poles):
+        assert found[f"{name}_wide_pm_deg"] == pytest.approx(margin(pole), abs=0.01)
+    assert found["pm_wide_deg"] == pytest.approx(margin(150e6), abs=0.01)
+    assert found["pm_low_deg"] == pytest.approx(margin(100e6), abs=0.01)
+    assert found["tia_wide_ugf_mhz"] == pytest.approx(1000, rel=0.01)
+
+
+@pytest.mark.parametrize("ranges", [2, 3])
+def test_loops_refuses_a_short_file(tmp_path, ranges):
+    write_loops(tmp_path / "loops.txt", [NORMAL, LOW, WIDE][:ranges])
+    if ranges == 3:
+        text = (tmp_path / "loops.txt").read_text().splitlines()
+        (tmp_path / "loops.txt").write_text("\n".join(text[: len(text) // 2]))
+    with pytest.raises(BenchDataError, match="sweeps"):
+        benches.loops(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_loops_refuses_a_missing_or_garbled_file(tmp_path, damage):
+    write_loops(tmp_path / "loops.txt", [NORMAL, LOW, WIDE])
+    path = tmp_path / "loops.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        words = lines[-100].split()
+        lines[-100] = " ".join([words[0], "nan", *words[2:]])
+        path.write_text("\n".join(lines))
     with pytest.raises(BenchDataError):
         benches.loops(tmp_path)
 
 
-def write_startup(path, rejamp_end):
+STARTUP_RUNS = ("startup.txt", "startup_slow.txt", "startup_late.txt", "startup_wide.txt")
+
+
+def write_startup(path, rejamp_end, tau=0.3e-6, current=8e-3):
     time = np.linspace(0, 10e-6, 2001)
     ramp = np.clip(time / 1e-6, 0, 1)
     vcm = 0.556 * ramp
-    settle = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.3e-6)
+    settle = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / tau)
     outputs = vcm * settle
     rejamp = vcm * settle + (rejamp_end - 0.556) * settle
-    current = -8e-3 * ramp
+    supply = -current * ramp
     table = [time, 1.2 * ramp, time, outputs, time, outputs, time, vcm, time, rejamp, time, rejamp, time, rejamp, time, rejamp,
-             time, current, time, -0.4 * current, time, -0.5 * current]
+             time, supply, time, -0.4 * supply, time, -0.5 * supply]
     np.savetxt(path, np.column_stack(table))
 
 
+def write_runs(folder, rejamp_end=0.556):
+    for name in STARTUP_RUNS:
+        if name == "startup_wide.txt":
+            write_startup(folder / name, rejamp_end, tau=0.5e-6, current=9e-3)
+        else:
+            write_startup(folder / name, rejamp_end)
+
+
 def test_startup_settles_and_splits_power(tmp_path, capsys):
-    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
-        write_startup(tmp_path / name, 0.556)
+    write_runs(tmp_path)
     benches.startup(tmp_path)
     found = printed(capsys)
     assert found["power_mw"] == pytest.approx(9.6, rel=1e-3)
     assert found["power_tia_mw"] == pytest.approx(3.84, rel=1e-3)
     assert found["power_rest_mw"] == pytest.approx(0.96, rel=1e-3)
     assert found["settle_us"] == pytest.approx(1 + 0.3 * np.log(0.556 / 0.005), rel=0.02)
-    assert found["rej_excursions"] == found["rej_excursions_slow"] == found["rej_excursions_late"] == 0
+    assert found["power_wide_mw"] == pytest.approx(10.8, rel=1e-3)
+    assert found["power_rej_wide_mw"] == pytest.approx(5.4, rel=1e-3)
+    assert found["settle_wide_us"] == pytest.approx(1 + 0.5 * np.log(0.556 / 0.005), rel=0.02)
+    for suffix in ("", "_slow", "_late", "_wide"):
+        assert found[f"rej_excursions{suffix}"] == 0
 
 
-def test_startup_fails_with_the_rejamp_latched(tmp_path):
-    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
-        write_startup(tmp_path / name, 0.05)
-    with pytest.raises(BenchDataError):
+@pytest.mark.parametrize("latched", ["startup.txt", "startup_wide.txt"])
+def test_startup_fails_with_the_rejamp_latched(tmp_path, latched):
+    write_runs(tmp_path)
+    write_startup(tmp_path / latched, 0.05)
+    with pytest.raises(BenchDataError, match="from VCM"):
         benches.startup(tmp_path)
 
 
@@ -183,39 +237,40 @@ ONE = [(0, 0), (1.5e-6, 0.01), (1.7e-6, 1.19), (2.0e-6, 0.556), (10e-6, 0.556)]
 
 @pytest.mark.parametrize("rejamp_p, rejamp_n", [(FIVE, ONE), (ONE, FIVE)])
 def test_startup_counts_the_worse_output_after_the_ramp(tmp_path, capsys, rejamp_p, rejamp_n):
-    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
-        write_startup(tmp_path / name, 0.556)
+    write_runs(tmp_path)
     write_swings(tmp_path / "startup_slow.txt", rejamp_p, rejamp_n)
     write_swings(tmp_path / "startup_late.txt", ONE, ONE)
+    write_swings(tmp_path / "startup_wide.txt", rejamp_n, rejamp_p)
     benches.startup(tmp_path)
     found = printed(capsys)
     assert found["rej_excursions"] == 0
     assert found["rej_excursions_slow"] == 5
     assert found["rej_excursions_late"] == 1
+    assert found["rej_excursions_wide"] == 5
 
 
-def test_startup_refuses_a_supply_that_never_rises(tmp_path):
-    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
-        write_startup(tmp_path / name, 0.556)
-    table = np.loadtxt(tmp_path / "startup_late.txt")
+@pytest.mark.parametrize("run", ["startup_late.txt", "startup_wide.txt"])
+def test_startup_refuses_a_supply_that_never_rises(tmp_path, run):
+    write_runs(tmp_path)
+    table = np.loadtxt(tmp_path / run)
     table[:, 1] = 0
-    np.savetxt(tmp_path / "startup_late.txt", table)
+    np.savetxt(tmp_path / run, table)
     with pytest.raises(BenchDataError, match="vdd"):
         benches.startup(tmp_path)
 
 
+@pytest.mark.parametrize("run", ["startup_slow.txt", "startup_wide.txt"])
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_startup_refuses_a_missing_or_garbled_run(tmp_path, damage):
-    for name in ("startup.txt", "startup_slow.txt", "startup_late.txt"):
-        write_startup(tmp_path / name, 0.556)
-    path = tmp_path / "startup_slow.txt"
+def test_startup_refuses_a_missing_or_garbled_run(tmp_path, damage, run):
+    write_runs(tmp_path)
+    path = tmp_path / run
     if damage == "missing":
         path.unlink()
     else:
         lines = path.read_text().splitlines()
         lines[len(lines) // 2] = lines[len(lines) // 2].replace(" ", " x", 1)
         path.write_text("\n".join(lines))
-    with pytest.raises(BenchDataError):
+    with pytest.raises(BenchDataError, match=run):
         benches.startup(tmp_path)
 
 
