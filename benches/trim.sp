@@ -1,6 +1,7 @@
-Ardvane band edge at every trim code, both ranges
+Ardvane band edge at every trim code, every range
 .include cells/ardvane.sp
-.param range_level=0 wide_level=0
+.param mode=0
+.param range_level={mode == 1 ? 1 : 0} wide_level={mode == 2 ? 1 : 0}
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -37,16 +38,20 @@ echo "replica_tau_ns = $&replica_tau_ns"
 alterparam replica_tau = $&replica_tau
 reset
 echo "trim_code = $&trim_applied"
-alterparam range_level=1
+alterparam mode=1
 reset
 echo "trim_code_low = $&trim_applied"
+alterparam mode=2
+reset
+echo "trim_code_wide = $&trim_applied"
 
-* EVERY CODE IN BOTH RANGES
-* The calibrated code is overridden here, one code at a time.
+* EVERY CODE IN EVERY RANGE
+* The calibrated code is overridden here, one code at a time. Modes 0, 1 and 2 are the
+* 10 MHz, low and 20 MHz ranges.
 set appendwrite
-foreach level 0 1
+foreach level 0 1 2
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alterparam range_level=$level
+    alterparam mode=$level
     alterparam trim_code=$code
     reset
     ac dec 40 100k 100meg

@@ -66,17 +66,18 @@ def branch_admittances(frequency, vectors, points):
 
 
 TRIM_CODES = 16
+TRIM_RANGES = (("", "10 MHz"), ("_low", "low"), ("_wide", "20 MHz"))  # in the order of benches/trim.sp
 
 
 def trim(folder):
-    """Band edge at every trim code in both ranges, and how far the code moves it."""
-    frequency, vectors = read_ac(folder / "trim.txt", ("vout",), sweeps=2 * TRIM_CODES)
-    for level, suffix in ((0, ""), (1, "_low")):
+    """Band edge at every trim code in every range, and how far the code moves it."""
+    frequency, vectors = read_ac(folder / "trim.txt", ("vout",), sweeps=len(TRIM_RANGES) * TRIM_CODES)
+    for level, (suffix, name) in enumerate(TRIM_RANGES):
         edges = [figures.bandwidth(frequency, vectors["vout"][level * TRIM_CODES + code]) for code in range(TRIM_CODES)]
         for code, edge in enumerate(edges):
             _show(f"bw{suffix}_code{code}_mhz", edge / 1e6)
         if np.any(np.diff(edges) >= 0):
-            raise BenchDataError(f"the band edge{suffix.replace('_', ' in the ')} range does not fall at every code step")
+            raise BenchDataError(f"the band edge in the {name} range does not fall at every code step")
         _show(f"trim_span{suffix}", edges[0] / edges[-1])
 
 

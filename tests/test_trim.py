@@ -27,31 +27,39 @@ def write_sweeps(path, edges):
             np.savetxt(file, np.column_stack([FREQUENCY, response.real, response.imag]))
 
 
+HIGH = 13e6 * 0.97 ** np.arange(16)
+LOW = 3.5e6 * 0.96 ** np.arange(16)
+WIDE = 30e6 * 0.975 ** np.arange(16)
+
+
 def test_trim_reads_every_code_and_the_span_of_each_range(tmp_path, capsys):
-    high = 13e6 * 0.97 ** np.arange(16)
-    low = 3.5e6 * 0.96 ** np.arange(16)
-    write_sweeps(tmp_path / "trim.txt", [*high, *low])
+    write_sweeps(tmp_path / "trim.txt", [*HIGH, *LOW, *WIDE])
     benches.trim(tmp_path)
     found = printed(capsys)
     assert found["bw_code0_mhz"] == pytest.approx(13.0, rel=0.003)
     assert found["bw_code15_mhz"] == pytest.approx(13 * 0.97 ** 15, rel=0.003)
     assert found["bw_low_code7_mhz"] == pytest.approx(3.5 * 0.96 ** 7, rel=0.003)
+    assert found["bw_wide_code0_mhz"] == pytest.approx(30.0, rel=0.003)
+    assert found["bw_wide_code9_mhz"] == pytest.approx(30 * 0.975 ** 9, rel=0.003)
     assert found["trim_span"] == pytest.approx(0.97 ** -15, rel=0.005)
     assert found["trim_span_low"] == pytest.approx(0.96 ** -15, rel=0.005)
+    assert found["trim_span_wide"] == pytest.approx(0.975 ** -15, rel=0.005)
 
 
 @pytest.mark.parametrize("stuck", [3, 12])
-def test_trim_fails_where_a_code_step_does_not_lower_the_edge(tmp_path, stuck):
-    low = list(3.5e6 * 0.96 ** np.arange(16))
-    low[stuck] = low[stuck - 1]
-    write_sweeps(tmp_path / "trim.txt", [*(13e6 * 0.97 ** np.arange(16)), *low])
-    with pytest.raises(BenchDataError, match="low range"):
+@pytest.mark.parametrize("where, name", [(1, "low range"), (2, "20 MHz range")])
+def test_trim_fails_where_a_code_step_does_not_lower_the_edge(tmp_path, stuck, where, name):
+    ranges = [list(HIGH), list(LOW), list(WIDE)]
+    ranges[where][stuck] = ranges[where][stuck - 1]
+    write_sweeps(tmp_path / "trim.txt", [edge for edges in ranges for edge in edges])
+    with pytest.raises(BenchDataError, match=name):
         benches.trim(tmp_path)
 
 
-def test_trim_refuses_a_run_with_one_range_missing(tmp_path):
-    write_sweeps(tmp_path / "trim.txt", 13e6 * 0.97 ** np.arange(16))
-    with pytest.raises(BenchDataError):
+@pytest.mark.parametrize("kept", [1, 2])
+def test_trim_refuses_a_run_with_a_range_missing(tmp_path, kept):
+    write_sweeps(tmp_path / "trim.txt", [*HIGH, *LOW, *WIDE][:16 * kept])
+    with pytest.raises(BenchDataError, match="sweeps"):
         benches.trim(tmp_path)
 
 
@@ -68,7 +76,7 @@ POWER = 1.3
 def write_corner(folder, tau_ns, order=("run.log", "post.log")):
     folder.mkdir(parents=True)
     lines = {"run.log": [f"replica_tau_ns = {tau_ns}", "trim_code = 7", "some other line"], "post.log": []}
-    for suffix, untrimmed in (("", 13.0), ("_low", 3.3)):
+    for suffix, untrimmed in (("", 13.0), ("_low", 3.3), ("_wide", 26.0)):
         for code in range(16):
             edge = untrimmed * (22.0 / tau_ns) ** POWER * STEP ** code
             lines["post.log"].append(f"bw{suffix}_code{code}_mhz = {edge:.6f}")
@@ -89,7 +97,7 @@ def test_map_fit_recovers_the_known_law(tmp_path, capsys, taus):
         write_corner(tmp_path / name, tau)
     trim_map.main(["--runs", str(tmp_path)])
     text = capsys.readouterr().out
-    for suffix, untrimmed, (low, high) in (("", 13.0, (8, 13)), ("_low", 3.3, (2, 3.3))):
+    for suffix, untrimmed, (low, high) in (("", 13.0, (8, 13)), ("_low", 3.3, (2, 3.3)), ("_wide", 26.0, (16, 26))):
         centre, slope = expected_map(math.sqrt(low * high), untrimmed, taus[0])
         line = next(line for line in text.splitlines() if f"map_centre{suffix} =" in line)
         fitted = dict(part.split(" = ") for part in line.split(": ")[1].split(", "))
@@ -126,12 +134,13 @@ def test_map_fit_refuses_a_garbled_figure(tmp_path, damage):
         trim_map.main(["--runs", str(tmp_path)])
 
 
-def test_map_fit_refuses_a_corner_short_of_a_code(tmp_path):
+@pytest.mark.parametrize("missing", ["bw_low_code9_mhz", "bw_wide_code4_mhz"])
+def test_map_fit_refuses_a_corner_short_of_a_code(tmp_path, missing):
     for name, tau in (("tt", 22.0), ("ss_cold_lowrc", 19.5), ("ff_cold_highrc", 25.0)):
         write_corner(tmp_path / name, tau)
     log = tmp_path / "ff_cold_highrc" / "post.log"
-    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("bw_low_code9_")))
-    with pytest.raises(trim_map.MapError, match="bw_low_code9_mhz"):
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(missing + " ")))
+    with pytest.raises(trim_map.MapError, match=missing):
         trim_map.main(["--runs", str(tmp_path)])
 
 
