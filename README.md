@@ -298,7 +298,7 @@ the whole list after the verdicts.
 | `cells/` | one hand-written SPICE subcircuit a cell: ardvane (top), tia_opamp, rejamp, bias, range_driver |
 | `layout/` | the Magic script that draws rejamp |
 | `models/` | the Verilog-A macromodels of tia_opamp and rejamp |
-| `benches/` | plain ngspice decks: ac, ac_low, noise, im3, loops, step, startup, trim (every code in both ranges), blocker (the function rows and the model's tone runs), open_loop for rejamp alone, and the model bench's two-port, stage-limit and swing decks; `calibration.inc`, the replica and code map that every filter bench includes |
+| `benches/` | plain ngspice decks: ac, ac_low, ac_wide, noise, im3, loops (every range), step, startup, trim (every code in every range), blocker (the function rows and the model's tone runs), open_loop for rejamp alone, and the model bench's two-port, stage-limit and swing decks; noise_wide, im3_wide and function_wide, which include the noise, im3 and blocker decks and set the 20 MHz range; `calibration.inc`, the replica and code map that every filter bench includes |
 | `meas/` | Python that turns what the decks write into figures, the model bench with its fit, and the blocker sweeps |
 | `scripts/` | the datasheet's curves and table, the trim's code-map fit, and the layout picture |
 | `tests/` | tests of the measurement code and the models, and planted faults under `tests/faults/` (the CTIA bank fault, the macromodel fault and the layout fault) |
