@@ -309,15 +309,15 @@ def test_noise_ranks_devices_by_their_own_totals(tmp_path, capsys, transistor, r
     assert [float(line.split()[4]) for line in lines] == pytest.approx([value * 1e9 for value, _ in expected], rel=1e-3)
 
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+DECKS = Path(__file__).resolve().parent.parent / "benches"
 
 
 def noise_band_deck(deck):
     """A plain 1 kOhm read by the noise sweep of benches/noise.sp, under the parameters of the given deck."""
-    body = (BENCHES / "noise.sp").read_text().splitlines()
-    kept = [line for line in body if line.startswith((".param", ".csparam")) or line.startswith("noise ")]
+    body = (DECKS / "noise.sp").read_text().splitlines()
+    kept = [line for line in body if line.startswith((".param", ".csparam", "noise "))]
     if deck != "noise.sp":
-        kept += [line for line in (BENCHES / deck).read_text().splitlines() if line.startswith(".param")]
+        kept += [line for line in (DECKS / deck).read_text().splitlines() if line.startswith(".param")]
     sweep = [line for line in kept if line.startswith("noise ")]
     assert len(sweep) == 1, f"benches/noise.sp holds {len(sweep)} noise sweeps"
     return "\n".join(["Noise band of a plain 1 kOhm", *[line for line in kept if line not in sweep],
@@ -414,7 +414,7 @@ def write_blocker(path, case, tone_v, blocker_v, end=None):
 
 @pytest.mark.parametrize("case", FUNCTION_CASES)
 def test_function_reads_the_tone_and_the_blocker_on_its_own_window(tmp_path, capsys, case):
-    write_blocker(tmp_path / "blocker.txt", case, 0.099, 0.063e-3 * 1000)
+    write_blocker(tmp_path / "blocker.txt", case, 0.099, 0.063)
     benches.BENCHES[case](tmp_path)
     found = printed(capsys)
     assert found["tone_dbohm"] == pytest.approx(20 * np.log10(990), abs=0.01)
