@@ -11,6 +11,9 @@ BRANCHES = ("tia", "chf", "rej")
 STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
 TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
 TONE_WINDOW = (1.5e-6, 2.5e-6)
+TONE_WINDOW_WIDE = (0.5e-6, 1.5e-6)  # benches/function_wide.sp
+IM3_WINDOW = (0.4e-6, 1.4e-6)
+IM3_WINDOW_WIDE = (0.25e-6, 0.3e-6)  # benches/im3_wide.sp
 SOURCE = (2e3, 2e-12)  # the benches' source, across the inputs
 
 
@@ -63,17 +66,18 @@ def branch_admittances(frequency, vectors, points):
 
 
 TRIM_CODES = 16
+TRIM_RANGES = (("", "10 MHz"), ("_low", "low"), ("_wide", "20 MHz"))  # in the order of benches/trim.sp
 
 
 def trim(folder):
-    """Band edge at every trim code in both ranges, and how far the code moves it."""
-    frequency, vectors = read_ac(folder / "trim.txt", ("vout",), sweeps=2 * TRIM_CODES)
-    for level, suffix in ((0, ""), (1, "_low")):
+    """Band edge at every trim code in every range, and how far the code moves it."""
+    frequency, vectors = read_ac(folder / "trim.txt", ("vout",), sweeps=len(TRIM_RANGES) * TRIM_CODES)
+    for level, (suffix, name) in enumerate(TRIM_RANGES):
         edges = [figures.bandwidth(frequency, vectors["vout"][level * TRIM_CODES + code]) for code in range(TRIM_CODES)]
         for code, edge in enumerate(edges):
             _show(f"bw{suffix}_code{code}_mhz", edge / 1e6)
         if np.any(np.diff(edges) >= 0):
-            raise BenchDataError(f"the band edge{suffix.replace('_', ' in the ')} range does not fall at every code step")
+            raise BenchDataError(f"the band edge in the {name} range does not fall at every code step")
         _show(f"trim_span{suffix}", edges[0] / edges[-1])
 
 
@@ -100,29 +104,31 @@ def noise(folder):
         print(f"noise contributor {rank}: {device} {value * 1e9:.1f} nA rms, {100 * value ** 2 / whole ** 2:.1f}% of the power")
 
 
-def im3(folder):
+def im3(folder, tones=(50e6, 90e6), window=IM3_WINDOW):
+    """The product at 2 f1 - f2, referred to the input through the AC transimpedance there."""
+    product_hz = 2 * tones[0] - tones[1]
     frequency, response = read_ac(folder / "im3_ac.txt", ("vout",))
     time, waves = read_tran(folder / "im3_tran.txt", ("vout", "vin"))
-    gain = abs(figures.at(frequency, response["vout"], 10e6))
-    product, _ = figures.tone(time, waves["vout"], 10e6, 0.4e-6, 1.4e-6)
-    _show("im_10mhz_ua", product / gain * 1e6)
-    _show("im_out_10mhz_mv", product * 1e3)
-    for tone in (50e6, 90e6):
-        swing, _ = figures.tone(time, waves["vin"], tone, 0.4e-6, 1.4e-6)
+    gain = abs(figures.at(frequency, response["vout"], product_hz))
+    product, _ = figures.tone(time, waves["vout"], product_hz, *window)
+    _show(f"im_{product_hz / 1e6:.0f}mhz_ua", product / gain * 1e6)
+    _show(f"im_out_{product_hz / 1e6:.0f}mhz_mv", product * 1e3)
+    for tone in tones:
+        swing, _ = figures.tone(time, waves["vin"], tone, *window)
         _show(f"swing_{tone / 1e6:.0f}mhz_mv", swing * 1e3)
 
 
-def tone_gain_dbohm(time, vout):
+def tone_gain_dbohm(time, vout, window=TONE_WINDOW):
     """Gain of the 1 MHz tone of benches/blocker.sp, over the window that its time step divides evenly."""
-    wanted, _ = figures.tone(time, vout, 1e6, *TONE_WINDOW)
+    wanted, _ = figures.tone(time, vout, 1e6, *window)
     return figures.db(wanted / TONE_A)
 
 
-def function(folder):
+def function(folder, blocker_hz=50e6, window=TONE_WINDOW):
     # blocker.txt holds vin beside vout, for the input impedance of the blocker sweeps.
     time, waves = read_tran(folder / "blocker.txt", ("vout", "vin"))
-    blocker, _ = figures.tone(time, waves["vout"], 50e6, *TONE_WINDOW)
-    gain = tone_gain_dbohm(time, waves["vout"])
+    blocker, _ = figures.tone(time, waves["vout"], blocker_hz, *window)
+    gain = tone_gain_dbohm(time, waves["vout"], window)
     _show("tone_dbohm", gain)
     _show("blocker_rejection_db", gain - figures.db(blocker / 1e-3))
 
@@ -219,19 +225,24 @@ def _excursions(time, waves):
     return max(counts)
 
 
-def startup(folder):
-    time, waves = read_tran(folder / "startup.txt", STARTUP)
-    _show("settle_us", _settled(time, waves, 0.0) * 1e6)
-    _show("rej_excursions", _excursions(time, waves))
+def _power(time, waves, suffix=""):
+    """Supply power over the last microsecond, whole and split by amplifier."""
     late = time > time[-1] - 1e-6
     supply = np.mean(waves["vdd"][late])
     # The supply's current flows into its positive node; the ammeters' flows on into each amplifier.
     total = -np.mean(waves["idd"][late]) * supply * 1e3
     tia, rej = (np.mean(waves[name][late]) * supply * 1e3 for name in ("itia", "irej"))
-    _show("power_mw", total)
-    _show("power_tia_mw", tia)
-    _show("power_rej_mw", rej)
-    _show("power_rest_mw", total - tia - rej)
+    _show(f"power{suffix}_mw", total)
+    _show(f"power_tia{suffix}_mw", tia)
+    _show(f"power_rej{suffix}_mw", rej)
+    _show(f"power_rest{suffix}_mw", total - tia - rej)
+
+
+def startup(folder):
+    time, waves = read_tran(folder / "startup.txt", STARTUP)
+    _show("settle_us", _settled(time, waves, 0.0) * 1e6)
+    _show("rej_excursions", _excursions(time, waves))
+    _power(time, waves)
     _show("vcm_v", waves["vcm"][-1])
     _show("rej_in_cm_v", (waves["sump"][-1] + waves["sumn"][-1]) / 2)
     _show("rej_out_cm_v", (waves["rejp"][-1] + waves["rejn"][-1]) / 2)
@@ -242,6 +253,10 @@ def startup(folder):
     time, waves = read_tran(folder / "startup_late.txt", STARTUP)
     _show("settle_late_iref_us", _settled(time, waves, 3.1e-6) * 1e6)
     _show("rej_excursions_late", _excursions(time, waves))
+    time, waves = read_tran(folder / "startup_wide.txt", STARTUP)
+    _show("settle_wide_us", _settled(time, waves, 0.0) * 1e6)
+    _show("rej_excursions_wide", _excursions(time, waves))
+    _power(time, waves, "_wide")
 
 
 # The range sequence of benches/range_switch.sp: the moment of each change and the range after it.
@@ -285,8 +300,9 @@ def range_switch(folder):
 
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,
-           "function": function, "loops": loops, "step": step, "startup": startup, "trim": trim,
-           "range_switch": range_switch}
+           "im3_wide": lambda folder: im3(folder, (100e6, 180e6), IM3_WINDOW_WIDE), "function": function,
+           "function_wide": lambda folder: function(folder, 100e6, TONE_WINDOW_WIDE), "loops": loops, "step": step,
+           "startup": startup, "trim": trim, "range_switch": range_switch}
 
 
 def main(argv):
