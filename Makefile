@@ -1,6 +1,6 @@
 CONFIG := signoff/ardvane.toml
 CONFIGS := signoff/ardvane.toml signoff/rejamp.toml
-BENCHES := ac ac_low noise im3 function loops step startup
+BENCHES := ac ac_low ac_wide noise noise_wide im3 im3_wide function function_wide loops step startup
 TT := build/tt
 
 .PHONY: all results plots layout model sweeps blocker-transistors range-switch test pytest signoff clean

@@ -1,5 +1,6 @@
 * RC CALIBRATION REPLICA
-* One RTIA and one CTIA of the filter's geometry, read as the receiver's calibration reads them.
+* One RTIA of the filter's geometry and one MIM square of the 10 MHz range's nominal CTIA, read
+* as the receiver's calibration reads them.
 * Each bench runs a one-point AC analysis at cal_hz first, writes the replica's time constant
 * into replica_tau and resets, so that the trim code below holds for its own analysis.
 Vcal cal_in 0 dc 0 ac 1
