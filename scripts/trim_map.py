@@ -10,6 +10,7 @@ import numpy as np
 CODES = 16
 RANGES = {"": ("10 MHz", (8.0, 13.0)), "_low": ("2.5 MHz", (2.0, 3.3)), "_wide": ("20 MHz", (16.0, 26.0))}
 NOMINAL_CORNER = "tt"
+EXTRAPOLATED = 4  # codes past either end
 
 
 class MapError(Exception):
@@ -43,11 +44,23 @@ def edges(found, suffix, where):
 
 
 def ideal_code(band_edges, target):
-    """The code, between steps, at which the band edge would sit on target (ln bw is near linear in code)."""
+    """The code, between steps, at which the band edge would sit on target (ln bw is near linear in code).
+
+    A corner whose edges all lie on one side of the target gets a code past the end, from the
+    slope of its last step, so that it still pulls the fit the right way; the map then holds
+    it at 0 or 15. Past EXTRAPOLATED codes the corner is out of the trim's reach.
+    """
     logs = np.log(band_edges)
-    if not logs[-1] <= math.log(target) <= logs[0]:
+    wanted = math.log(target)
+    if logs[0] < wanted:
+        code = (wanted - logs[0]) / (logs[1] - logs[0])
+    elif wanted < logs[-1]:
+        code = CODES - 1 + (wanted - logs[-1]) / (logs[-1] - logs[-2])
+    else:
+        return float(np.interp(-wanted, -logs, np.arange(CODES)))
+    if not -EXTRAPOLATED <= code <= CODES - 1 + EXTRAPOLATED:
         raise MapError(f"no code reaches {target:.3f} MHz: the edges run from {band_edges[0]:.3f} to {band_edges[-1]:.3f}")
-    return float(np.interp(-math.log(target), -logs, np.arange(CODES)))
+    return float(code)
 
 
 def fit(taus, codes, nominal_tau):

@@ -144,6 +144,18 @@ def test_map_fit_refuses_a_corner_short_of_a_code(tmp_path, missing):
         trim_map.main(["--runs", str(tmp_path)])
 
 
+@pytest.mark.parametrize("code", [-2.5, 17.0])
+def test_ideal_code_reaches_past_either_end_of_the_trim(code):
+    edges = 20.0 * STEP ** np.arange(16)
+    assert trim_map.ideal_code(edges, 20.0 * STEP ** code) == pytest.approx(code, abs=1e-6)
+
+
+@pytest.mark.parametrize("code", [-4.5, 19.5])
+def test_ideal_code_refuses_a_target_far_past_the_trim(code):
+    with pytest.raises(trim_map.MapError, match="no code reaches"):
+        trim_map.ideal_code(20.0 * STEP ** np.arange(16), 20.0 * STEP ** code)
+
+
 def test_map_fit_refuses_a_target_that_no_code_reaches(tmp_path):
     for name, tau in (("tt", 22.0), ("ss_cold_lowrc", 10.0), ("ff_cold_highrc", 25.0)):
         write_corner(tmp_path / name, tau)
