@@ -2,7 +2,7 @@
 * The title is a comment, so that im3_wide.sp can include this deck whole.
 .include cells/ardvane.sp
 .param range_level=0 wide_level=0 tone_low_hz=50meg tone_high_hz=90meg
-.param settle_us=0.4 window_us=1
+.param settle_us=0.4 window_us=0.1
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -31,7 +31,8 @@ Cloadn outn 0 2p
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
 
-* The 10 MHz product repeats every 100 ns, so 1 us after 0.4 us of settling is coherent.
+* The 10 MHz product and both tones repeat every 100 ns, so one period after 0.4 us of settling
+* is coherent. At ss_cold_lowrc it reads within 0.2 % of the product over 0.4 to 1.4 us.
 .csparam stop_s={(settle_us + window_us) * 1u}
 
 .options method=gear reltol=1e-4

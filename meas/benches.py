@@ -12,7 +12,7 @@ STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
 TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
 TONE_WINDOW = (1.5e-6, 2.5e-6)
 TONE_WINDOW_WIDE = (0.5e-6, 1.5e-6)  # benches/function_wide.sp
-IM3_WINDOW = (0.4e-6, 1.4e-6)
+IM3_WINDOW = (0.4e-6, 0.5e-6)  # benches/im3.sp
 IM3_WINDOW_WIDE = (0.25e-6, 0.3e-6)  # benches/im3_wide.sp
 SOURCE = (2e3, 2e-12)  # the benches' source, across the inputs
 

@@ -351,7 +351,7 @@ def test_noise_refuses_shares_that_miss_the_total(tmp_path):
 # Each synthetic output holds junk before its window and, in the window, decoys on other bins
 # of the same grid, so that a wrong window or a wrong bin reads a different answer.
 IM3_CASES = {
-    "im3": ((50e6, 90e6), 10e6, 1.4e-6, 0.4e-6, (40e6, 130e6)),
+    "im3": ((50e6, 90e6), 10e6, 0.5e-6, 0.4e-6, (40e6, 130e6)),
     "im3_wide": ((100e6, 180e6), 20e6, 0.3e-6, 0.25e-6, (80e6, 260e6)),
 }
 
