@@ -1,7 +1,7 @@
 * Ardvane 1 MHz gain and input impedance under a blocker, 10 MHz range
 * The title is a comment, so that function_wide.sp can include this deck whole.
 .include cells/ardvane.sp
-.param range_level=0 wide_level=0 blocker_ma=1 blocker_mhz=50 tone_start_us=1.5
+.param range_level=0 wide_level=0 blocker_ma=1 blocker_mhz=50 tone_start_us=0.5
 
 * SUPPLY, REFERENCE AND RANGE
 Vdd vdd 0 {vdd}
@@ -30,7 +30,8 @@ Cloadn outn 0 2p
 .include benches/nodeset.inc
 
 * At least 25 points a blocker period, on a grid that the tone window divides evenly. The
-* tone is read over the last microsecond.
+* tone is read over the last microsecond, from 0.5 us, where its gain at tt, ss_cold_highrc,
+* ff_cold_lowrc and ss_hot_lowrc lies within 0.001 dB of that read from 1.5 us.
 .csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n} stop_s={(tone_start_us + 1) * 1u}
 
 .options method=gear reltol=1e-4

@@ -10,8 +10,7 @@ from .data import BenchDataError, read_ac, read_tran
 BRANCHES = ("tia", "chf", "rej")
 STEP_AT_S = 100e-9  # where benches/step.sp starts the 0.4 mA step
 TONE_A = 100e-6  # the 1 MHz tone of benches/blocker.sp
-TONE_WINDOW = (1.5e-6, 2.5e-6)
-TONE_WINDOW_WIDE = (0.5e-6, 1.5e-6)  # benches/function_wide.sp
+TONE_WINDOW = (0.5e-6, 1.5e-6)  # benches/blocker.sp
 IM3_WINDOW = (0.4e-6, 0.5e-6)  # benches/im3.sp
 IM3_WINDOW_WIDE = (0.25e-6, 0.3e-6)  # benches/im3_wide.sp
 SOURCE = (2e3, 2e-12)  # the benches' source, across the inputs
@@ -301,7 +300,7 @@ def range_switch(folder):
 
 BENCHES = {"ac": ac, "ac_low": lambda folder: ac(folder, low=True), "ac_wide": ac_wide, "noise": noise, "im3": im3,
            "im3_wide": lambda folder: im3(folder, (100e6, 180e6), IM3_WINDOW_WIDE), "function": function,
-           "function_wide": lambda folder: function(folder, 100e6, TONE_WINDOW_WIDE), "loops": loops, "step": step,
+           "function_wide": lambda folder: function(folder, 100e6), "loops": loops, "step": step,
            "startup": startup, "trim": trim, "range_switch": range_switch}
 
 

@@ -400,7 +400,7 @@ def test_im3_refuses_a_missing_garbled_or_short_run(tmp_path, case, damage):
         benches.BENCHES[case](tmp_path)
 
 
-FUNCTION_CASES = {"function": (50e6, 100e6, 2.5e-6, 1.5e-6), "function_wide": (100e6, 50e6, 1.5e-6, 0.5e-6)}
+FUNCTION_CASES = {"function": (50e6, 100e6, 1.5e-6, 0.5e-6), "function_wide": (100e6, 50e6, 1.5e-6, 0.5e-6)}
 
 
 def write_blocker(path, case, tone_v, blocker_v, end=None):
