@@ -69,20 +69,29 @@ XCsplitn2 drive_n lower_n cap_cmim w=25.44u l=25.44u
 XRholdn lower_n quiet vss rppd w=0.5u l=190u b=0 $ 100 kOhm
 
 * COMPENSATION
-XCcompp1 outp comp_p cap_cmim w=23.32u l=23.32u $ 1.6 pF in two units, grows with the pair gm to hold the crossover near 40 MHz
-XCcompp2 outp comp_main_p cap_cmim w=23.32u l=23.32u $ the unit that the 20 MHz range drops
-XRzerop comp_p drive_p vss rppd w=2u l=2.9u b=0 $ 400 Ohm
-XCcompn1 outn comp_n cap_cmim w=23.32u l=23.32u $ 1.6 pF
-XCcompn2 outn comp_main_n cap_cmim w=23.32u l=23.32u
-XRzeron comp_n drive_n vss rppd w=2u l=2.9u b=0 $ 400 Ohm
+* A 1.2 pF unit in every range and a 0.4 pF unit that the 20 MHz range drops, each with its own
+* zero resistor, give the 10 MHz range 1.6 pF with 400 Ohm. With half of Ccomp dropped the outputs
+* swung rail to rail after a late reference, so the 20 MHz range keeps three quarters.
+XCcompp1 outp comp_p cap_cmim w=28.56u l=28.56u $ 1.2 pF
+XRzerop comp_p drive_p vss rppd w=2u l=4.35u b=0 $ 600 Ohm, zero near 230 MHz
+XCcompn1 outn comp_n cap_cmim w=28.56u l=28.56u
+XRzeron comp_n drive_n vss rppd w=2u l=4.35u b=0
 
 * COMPENSATION SWITCH
-* The second unit drops out in the 20 MHz range, where the crossover must double. The switch
-* sits at the zero resistor, one PMOS Vsg below vdd, where a PMOS with its gate at 0 V has
-* more drive than an NMOS.
-XMcompswp comp_p wide comp_main_p vdd sg13_lv_pmos w=160u l=0.13u ng=16 $ 130 Ohm at ss cold, beside the 400 Ohm Rzero
-XMcompswn comp_n wide comp_main_n vdd sg13_lv_pmos w=160u l=0.13u ng=16
+* drive_p sits at 0.46 V at ss cold and 0.82 V at ff cold, where a PMOS alone gives kOhms and an
+* NMOS alone is weak, so the switch is a transmission gate. Its 70 to 130 Ohm is part of the
+* unit's 1 kOhm.
+XMwideinvp wide_b wide vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMwideinvn wide_b wide vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XCcompp2 outp comp_main_p cap_cmim w=16.49u l=16.49u $ 0.4 pF
+XRzeromainp comp_switch_p drive_p vss rppd w=2u l=6.65u b=0 $ 900 Ohm, plus the switch
+XMcompswnp comp_switch_p wide_b comp_main_p vss sg13_lv_nmos w=50u l=0.3u ng=5
+XMcompswpp comp_switch_p wide comp_main_p vdd sg13_lv_pmos w=24u l=0.13u ng=3
 XMcompholdp comp_main_p wide outp vss sg13_lv_nmos w=0.15u l=5u ng=1 $ holds the off plate to its far plate
+XCcompn2 outn comp_main_n cap_cmim w=16.49u l=16.49u
+XRzeromainn comp_switch_n drive_n vss rppd w=2u l=6.65u b=0
+XMcompswnn comp_switch_n wide_b comp_main_n vss sg13_lv_nmos w=50u l=0.3u ng=5
+XMcompswpn comp_switch_n wide comp_main_n vdd sg13_lv_pmos w=24u l=0.13u ng=3
 XMcompholdn comp_main_n wide outn vss sg13_lv_nmos w=0.15u l=5u ng=1
 
 * COMMON-MODE FEEDBACK

@@ -34,16 +34,25 @@ XRB1 ibias2 gate_np vss rppd w=0.5u l=380u b=0 ; 200 kOhm, coupling corner near 
 XRB2 ibias2 gate_nn vss rppd w=0.5u l=380u b=0
 
 * COMPENSATION
-XRC1 stage1n comp_p vss rppd w=1u l=0.5u b=0 ; 200 Ohm
-XRC2 stage1p comp_n vss rppd w=1u l=0.5u b=0
-XCC1 comp_p outp cap_cmim w=31.6u l=31.6u ; 1.5 pF, half of the 3 pF scaled with the pair gm
+* Cc is two 1.5 pF halves, each with its own 400 Ohm zero resistor, so the 10 MHz range sees
+* 3 pF with 200 Ohm and the 20 MHz range keeps the same zero frequency.
+XRC1 stage1n comp_p vss rppd w=1u l=1.27u b=0 ; 400 Ohm
+XRC2 stage1p comp_n vss rppd w=1u l=1.27u b=0
+XCC1 comp_p outp cap_cmim w=31.6u l=31.6u ; 1.5 pF
 XCC2 comp_n outn cap_cmim w=31.6u l=31.6u
 
-* MAIN MILLER BANK
-* Off in the 20 MHz range, where the crossover must double. The switch sits at the Rc node, one
-* PMOS Vsg below vdd, where a PMOS with its gate at 0 V has more drive than an NMOS.
-XMW1 comp_p wide comp_main_p vdd sg13_lv_pmos w=300u l=0.13u ng=30 ; 70 Ohm at ss cold, beside the 200 Ohm Rc
-XMW2 comp_n wide comp_main_n vdd sg13_lv_pmos w=300u l=0.13u ng=30
+* MAIN MILLER HALF
+* Off in the 20 MHz range. The first-stage node sits at 0.48 V at ss cold and 0.85 V at ff cold.
+* A PMOS switch with its gate at 0 V gave 9.5 kOhm at ss cold, and an NMOS alone is weak at ff
+* cold, so the switch is a transmission gate whose 46 to 86 Ohm is part of the half's 400 Ohm.
+XINVP wide_b wide vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XINVN wide_b wide vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRCM1 stage1n comp_switch_p vss rppd w=1u l=1.0u b=0 ; 330 Ohm, plus the switch
+XRCM2 stage1p comp_switch_n vss rppd w=1u l=1.0u b=0
+XMWN1 comp_switch_p wide_b comp_main_p vss sg13_lv_nmos w=80u l=0.3u ng=8 ; L 0.3 um for the lower threshold
+XMWN2 comp_switch_n wide_b comp_main_n vss sg13_lv_nmos w=80u l=0.3u ng=8
+XMWP1 comp_switch_p wide comp_main_p vdd sg13_lv_pmos w=40u l=0.13u ng=4 ; carries the ff cold corner
+XMWP2 comp_switch_n wide comp_main_n vdd sg13_lv_pmos w=40u l=0.13u ng=4
 XMWH1 comp_main_p wide outp vss sg13_lv_nmos w=0.15u l=5u ng=1 ; holds the off plate to its far plate
 XMWH2 comp_main_n wide outn vss sg13_lv_nmos w=0.15u l=5u ng=1
 XCM1 comp_main_p outp cap_cmim w=31.6u l=31.6u ; 1.5 pF
@@ -69,6 +78,7 @@ XRS1 sensep sense vss rppd w=0.5u l=57.5u b=0 ; 29 kOhm, light against the 10 kO
 XRS2 sensen sense vss rppd w=0.5u l=57.5u b=0
 XCF1 sensep sense cap_cmim w=25.8u l=25.8u ; 1 pF, swamps the CMFB gate so the sense pole cancels
 XCF2 sensen sense cap_cmim w=25.8u l=25.8u
+
 XMCTS cmfb_sense_tail ibias1 vss vss sg13_lv_nmos w=60u l=2u ng=6 ; 3x ibias1, scales with the range
 XMCTR cmfb_ref_tail ibias1 vss vss sg13_lv_nmos w=70u l=2u ng=7 ; one finger over the sense tail centres the output common mode
 XRCD cmfb_sense_tail cmfb_ref_tail vss rppd w=0.5u l=37.6u b=0 ; 20 kOhm for the ss hot margin under a trimmed CTIA
@@ -102,6 +112,9 @@ Cwire_bank_p bank_p vss 10f ; estimated wire load
 Cwire_bank_n bank_n vss 10f ; estimated wire load
 Cwire_comp_main_p comp_main_p vss 10f ; estimated wire load
 Cwire_comp_main_n comp_main_n vss 10f ; estimated wire load
+Cwire_comp_switch_p comp_switch_p vss 5f ; estimated wire load
+Cwire_comp_switch_n comp_switch_n vss 5f ; estimated wire load
+Cwire_wide_b wide_b vss 10f ; estimated wire load
 Cwire_tail tail vss 30f ; estimated wire load
 Cwire_pair_n pair_n vss 15f ; estimated wire load
 Cwire_pair_p pair_p vss 15f ; estimated wire load
