@@ -87,6 +87,15 @@ XMCD cmfb_mirror cmfb_mirror vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 ; 60 uA at tt
 XMCR1 stage1n vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2
 XMCR2 stage1p vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2
 
+* COMMON-MODE LAG, 20 MHZ RANGE
+* Half of Cc doubles the common-mode crossover too, which left 27 degrees at ss_hot_lowrc. The
+* capacitor on the sense node halves the loop gain above about 5 MHz and keeps its DC gain, and so
+* the static error. Its off plate is held to the sense node, because a hold to ground would still
+* give a lag above about 0.5 MHz.
+XCL sense lag_plate cap_cmim w=51.6u l=51.6u ; 4 pF
+XMLS lag_plate wide vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 34 Ohm at ss cold
+XMLH lag_plate wide_b sense vss sg13_lv_nmos w=0.15u l=5u ng=1
+
 * INPUT COMMON-MODE LIFT
 * The inputs take their DC level from the outputs through RTIA, so after power-up a low input
 * common mode starves the pair and the first stage balances with the outputs low, while the
@@ -119,6 +128,7 @@ Cwire_tail tail vss 30f ; estimated wire load
 Cwire_pair_n pair_n vss 15f ; estimated wire load
 Cwire_pair_p pair_p vss 15f ; estimated wire load
 Cwire_sense sense vss 5f ; estimated wire load
+Cwire_lag_plate lag_plate vss 5f ; estimated wire load
 Cwire_cmfb_mirror cmfb_mirror vss 10f ; estimated wire load
 Cwire_detect_tail detect_tail vss 5f ; estimated wire load
 Cwire_lift_gate lift_gate vss 10f ; estimated wire load
