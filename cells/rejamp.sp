@@ -102,12 +102,12 @@ XMcmtailsensep sense_tailp ibias2 vss vss sg13_lv_nmos w=12u l=1u ng=2 $ 30 uA
 XMcmtailrefp ref_tailp ibias2 vss vss sg13_lv_nmos w=12u l=1u ng=2 $ 30 uA
 XMcmtailsensen sense_tailn ibias2 vss vss sg13_lv_nmos w=12u l=1u ng=2 $ 30 uA
 XMcmtailrefn ref_tailn ibias2 vss vss sg13_lv_nmos w=12u l=1u ng=2 $ 30 uA
-XRcmdegenp sense_tailp ref_tailp vss rppd w=0.5u l=9.4u b=0 $ 5 kOhm, linear over 0.2 V a side
-XRcmdegenn sense_tailn ref_tailn vss rppd w=0.5u l=9.4u b=0 $ 5 kOhm
-XMcmsensep cm_sense sensep sense_tailp vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 1 uA/um
-XMcmrefp cm_ref vcm ref_tailp vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 1 uA/um
-XMcmsensen cm_sense sensen sense_tailn vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 1 uA/um
-XMcmrefn cm_ref vcm ref_tailn vss sg13_lv_nmos w=30u l=0.5u ng=4 $ 1 uA/um
+XRcmdegenp sense_tailp ref_tailp vss rppd w=0.5u l=11.27u b=0 $ 6 kOhm, keeps the fast path gain of the 30 um pairs
+XRcmdegenn sense_tailn ref_tailn vss rppd w=0.5u l=11.27u b=0 $ 6 kOhm
+XMcmsensep cm_sense sensep sense_tailp vss sg13_lv_nmos w=60u l=0.5u ng=8 $ 0.5 uA/um, lifts the tails 28 mV clear of triode at ss cold
+XMcmrefp cm_ref vcm ref_tailp vss sg13_lv_nmos w=60u l=0.5u ng=8 $ 0.5 uA/um
+XMcmsensen cm_sense sensen sense_tailn vss sg13_lv_nmos w=60u l=0.5u ng=8 $ 0.5 uA/um
+XMcmrefn cm_ref vcm ref_tailn vss sg13_lv_nmos w=60u l=0.5u ng=8 $ 0.5 uA/um
 XMcmloadsense cm_sense cm_sense vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ 2.5 uA/um
 XMcmloadref cm_ref cm_ref vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ 2.5 uA/um
 
