@@ -114,27 +114,28 @@ XMcmloadref cm_ref cm_ref vdd vdd sg13_lv_pmos w=24u l=1u ng=4 $ 2.5 uA/um
 * SLOW COMMON-MODE INTEGRATOR
 * Integrates the sense-reference difference on Cslow and trims the top current, so the
 * mirror ratios of the folds no longer set the output level. Its zero near 1 MHz stays
-* well below the common-mode crossover. Cslow is split evenly between the rails so that the
-* supply ramp leaves cm_slow near its working point instead of at vdd.
-XMslowsource cm_slow cm_ref vdd vdd sg13_lv_pmos w=2.1u l=1u ng=1 $ 1/12 of the reference, 5 % up for its lower drain voltage
-XMsensecopy sense_copy cm_sense vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1/12 of the sense current
+* well below the common-mode crossover.
+* Cslow hangs from a diode copy of cmslow, so that a supply ramp or a late reference leaves
+* cmslow at 31 to 46 uA at every corner. Split between the rails, it left cm_slow at half of
+* vdd and cmslow at 69 to 97 uA at the end of the 1 us ramp, more than the fast path can take
+* back, and the folds held both outputs at vss until the integrator wound back.
+* The diode's 1.0 to 1.8 kOhm sits in series with Cslow and adds a proportional term to the
+* slow path, which took 2.7 degrees of low-range common-mode margin at ss cold. The integrator
+* therefore runs at half its current into half the capacitance, which keeps its zero and
+* halves that term.
+XMslowsource cm_slow cm_ref vdd vdd sg13_lv_pmos w=1.05u l=1u ng=1 $ 1/24 of the reference, 5 % up for its lower drain voltage
+XMsensecopy sense_copy cm_sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ 1/24 of the sense current
 XMsensediode sense_copy sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
 XMslowsink cm_slow sense_copy vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long for matching
-XCslow1 cm_slow vdd cap_cmim w=28.82u l=28.82u $ 10 pF in eight units
-XCslow2 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow3 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow4 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow5 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow6 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow7 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslow8 cm_slow vdd cap_cmim w=28.82u l=28.82u
-XCslowlow1 cm_slow vss cap_cmim w=28.82u l=28.82u $ 10 pF, starts cm_slow near its working point
-XCslowlow2 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow3 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow4 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow5 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow6 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow7 cm_slow vss cap_cmim w=28.82u l=28.82u
-XCslowlow8 cm_slow vss cap_cmim w=28.82u l=28.82u
+XMslowref slow_ref slow_ref vdd vdd sg13_lv_pmos w=80u l=1u ng=8 $ cmslow's fingers at 0.7 uA/um, near twice its working density
+XRslowref slow_ref vss vss rppd w=2u l=96u b=0 $ 12.5 kOhm, about 60 uA at tt, with or without iref
+XCslow1 cm_slow slow_ref cap_cmim w=28.82u l=28.82u $ 10 pF in eight units
+XCslow2 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow3 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow4 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow5 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow6 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow7 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
+XCslow8 cm_slow slow_ref cap_cmim w=28.82u l=28.82u
 
 .ends rejamp
