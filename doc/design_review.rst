@@ -7,10 +7,10 @@ A second reading of the plan later added two cases on the bias and on start-up (
 and 13). Once the first cut met every row on the schematic, its netlists and waveforms were
 read again, and the plan for the drawn core and the model was reviewed by an engineer who
 had no part in it (rows 14 to 19). The landed filter and the plan for the trim, the wide
-range and the offset loop were reviewed in the same way (rows 22 to 27 so far; the findings
-on the wide range and the offset loop come with those parts and stand in
-``signoff/pending`` until then). Each serious case is covered by a bench row, a check or a
-test in this repository.
+range and the offset loop were reviewed in the same way (rows 22 to 30; the findings on the
+offset loop come with it and stand in ``signoff/pending`` until then, as do the five findings
+of the review of the offset loop's plan against the trimmed filter). Each serious case is
+covered by a bench row, a check or a test in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,33 @@ test in this repository.
      - The zin figure takes the source out and row 3 is corrected. The Miller bank, the CMFB
        tails and the drawn balance are given under Open findings below.
      - ``tests/test_figures.py`` takes a known source out of a known impedance.
+   * - 28
+     - The wide range's loops were budgeted at tt, where a check of the principle gave 46 to 57
+       degrees, while today's margins fall 2 to 14 degrees from tt to their worst corner and
+       about 5 pF at the TIA output and 3 pF of off Cfb unit at each rejamp output do not
+       halve.
+     - serious
+     - The wide loops were designed at ss_hot_lowrc with every off bank in place. The TIA's
+       common-mode loop, at 27.5 degrees there with half of Cc, gets a 4 pF lag on its CMFB
+       sense node in the 20 MHz range; rejamp keeps three quarters of Ccomp.
+     - Row ``pm_wide`` (loops bench, worst of the four margins in the 20 MHz range) at every
+       corner.
+   * - 29
+     - Both Miller capacitors must switch with the range, and rejamp's switch changes the drawn
+       core. Left whole, the TIA would cross inside the 20 MHz band.
+     - serious
+     - Half of the TIA's Cc and a quarter of rejamp's Ccomp sit behind transmission gates that
+       ``wide`` opens, each with its own zero resistor; rejamp gains the pin ``wide`` and is
+       drawn again.
+     - ``signoff/rejamp.toml`` (DRC, LVS, ``rejamp_ugf`` on the new drawing) and the loops
+       rows in every range; every filter row runs on the new extraction.
+   * - 30
+     - The wide range and the offset loop nearly double CI, to about 55 CPU minutes more.
+     - minor
+     - The tone benches read one coherent period or microsecond after a short settling time
+       (the 10 MHz product over 100 ns, the 20 MHz one over 50 ns, the 1 MHz tone from
+       0.5 us), and the wide noise, im3 and function decks include the 10 MHz ones.
+     - The clean-clone run of ``.ci/run``; the README lists the time of each part.
 
 Open findings
 -------------
