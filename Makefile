@@ -33,6 +33,7 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/rejamp.tcl cells/rejamp.sp
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rejamp.tcl < /dev/null > $(@D)/rejamp.log 2>&1 \
 		|| { tail -n 20 $(@D)/rejamp.log; rm -f $@; exit 1; }
 	@test -s $@ || { tail -n 20 $(@D)/rejamp.log; echo "no GDS was written"; exit 1; }
