@@ -68,7 +68,9 @@ proc item_height {item} {
 proc draw_mos {type item x ybase} {
     lassign $item kind w l nf inner gate outer
     set xc [expr {$x + [mos_width $l $nf] / 2.0}]
-    set options [list w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
+    # A finger narrower than its contacts keeps its gate metal off the contact pads, which the
+    # generator's gate strip would otherwise come within 0.15 um of (M1.b).
+    set options [list w $w l $l nf $nf guard 0 conn_gates [expr {$w >= 0.3}] topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
     if {$type eq "n"} {
         place sg13_lv_nmos $x [expr {$ybase - 0.37}] {*}$options
     } else {
@@ -82,7 +84,7 @@ proc draw_mos {type item x ybase} {
     set yvia [expr {$ybase + $w + 0.25}]
     for {set column 0} {$column <= $nf} {incr column} {
         set xcol [expr {$xc + ($column - $nf / 2.0) * ($l + 0.38)}]
-        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + $w - 0.2}] [expr {$xcol + 0.15}] [expr {$yvia + 0.72}]
+        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + max($w - 0.2, 0.1)}] [expr {$xcol + 0.15}] [expr {$yvia + 0.72}]
         rect via1 [expr {$xcol - 0.1}] $yvia [expr {$xcol + 0.1}] [expr {$yvia + 0.62}]
         lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$yvia - 0.05}]]
     }
@@ -408,17 +410,18 @@ proc add_extblock {file top boxes} {
 }
 
 # NETS
-set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 vdd vss}
+set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 wide vdd vss}
 set order {
-    outp lower_p comp_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
-    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss
+    outp lower_p comp_p comp_switch_p comp_main_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
+    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss wide wide_b
     quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
-    inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_n lower_n outn
+    inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_main_n comp_switch_n comp_n lower_n outn
 }
 set near {fold_p fold_n drive_p drive_n lower_p lower_n comp_p comp_n tail sink_p sink_n inp inn outp outn}
 set sides {}
-foreach {left right} {outp outn lower_p lower_n comp_p comp_n drive_p drive_n sink_p sink_n fold_p fold_n
-                      ref_tailp ref_tailn sense_tailp sense_tailn sensep sensen inp inn} {
+foreach {left right} {outp outn lower_p lower_n comp_p comp_n comp_switch_p comp_switch_n comp_main_p comp_main_n
+                      drive_p drive_n sink_p sink_n fold_p fold_n ref_tailp ref_tailn sense_tailp sense_tailn
+                      sensep sensen inp inn} {
     dict set sides $left $right
     dict set sides $right $left
 }
@@ -461,6 +464,7 @@ proc number {value} {regsub {\.?0+$} [format %.3f $value] ""}
 
 proc device {name} {
     if {![dict exists $::devices $name]} {error "$name is not in the schematic"}
+    dict set ::drawn $name 1
     return [dict get $::devices $name]
 }
 
@@ -522,6 +526,7 @@ proc resistor {name {bars 1}} {
 # Magic carries on after a script error, so every error ends the run here with a non-zero exit.
 if {[catch {
     set devices [read_schematic cells/rejamp.sp]
+    set drawn {}
 
     # ROWS OF DEVICES
     # Lists marked half are the left half of a row mirrored about x = 0.
@@ -531,9 +536,11 @@ if {[catch {
     if {[lindex [device XMtailp] 0] ne [lindex [device XMtailn] 0]} {error "the tails no longer share their nets"}
     set tail_row [concat [list [dummy XMtailp]] [fingers XMtailp [expr {[ng XMtailp] + [ng XMtailn]}]] [list [dummy XMtailn]]]
 
+    # the compensation switches sit at the ends of the sink and fold rows, one side each
+    set switch_n_half [concat [list [dummy XMcompswnp]] [fingers XMcompswnp] [fingers XMcompholdp]]
     set sink_half [concat [list [dummy XMsinkp]] [half XMncascodep] [half XMncascoden] [half XMsinkcmp] [half XMsinkcmn] \
         [half XMsinkp] [half XMsinkn]]
-    set sink_row [concat $sink_half [lreverse $sink_half]]
+    set sink_row [concat $switch_n_half $sink_half [fingers XMwideinvn] [lreverse $sink_half] [mirror $switch_n_half]]
 
     set cmfb_half [concat [list [dummy XMcmsensep]] [fingers XMcmtailsensep] [fingers XMcmtailrefp] [centroid XMcmsensep XMcmrefp] \
         [list [dummy XMcmsensep]]]
@@ -551,16 +558,17 @@ if {[catch {
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
     set p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
-    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef} {
+    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef XMwideinvp} {
         lappend p_middle {*}[fingers $name]
     }
     set out_p_row [concat $out_p_half [mirror $out_p_half]]
 
     set fold_half [concat [list [dummy XMbranchp]] [fingers XMbranchp] [fingers XMcmtopp] [fingers XMcmslowp] \
         [list [dummy XMpcascodep]] [alternate XMpcascodep XMpcascoden]]
-    set fold_row [concat $fold_half $p_middle [mirror $fold_half]]
+    set switch_p_half [concat [list [dummy XMcompswpp]] [fingers XMcompswpp]]
+    set fold_row [concat $switch_p_half $fold_half $p_middle [mirror $fold_half] [mirror $switch_p_half]]
 
-    set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRcmdegenp]]
+    set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRzeromainp] [resistor XRcmdegenp]]
     set resistor_row [concat $resistor_half [mirror $resistor_half]]
 
     # MIM units, left and right of the devices
@@ -569,8 +577,19 @@ if {[catch {
         {XCslow3 XCslow4} {XCslowlow3 XCslowlow4}
         {XCslow5 XCslow6} {XCslowlow5 XCslowlow6}
         {XCslow7 XCslow8} {XCslowlow7 XCslowlow8}
-        {XCcompp1 XCcompp2} {XCcompn1 XCcompn2}
+        {XCcompp1} {XCcompn1}
+        {XCcompp2} {XCcompn2}
         {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}
+    }
+
+    # A device that no row takes would only show as an LVS mismatch. A mirrored half draws the n twin
+    # of each p device, which must then be its exact mirror image.
+    dict for {name -} $devices {
+        if {[dict exists $drawn $name] || $name in [concat {*}$cap_rows]} continue
+        set twin [regsub {n$} $name p]
+        if {![dict exists $drawn $twin]} {error "$name has no place in any row"}
+        lassign [device $twin] nets model values
+        if {[device $name] ne [list [lmap net $nets {swap $net}] $model $values]} {error "$name is no mirror image of $twin"}
     }
 
     # DRAWING
