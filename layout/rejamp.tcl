@@ -505,12 +505,21 @@ proc centroid {a b} {
     return [repeat [expr {[ng $a] / 4}] [unit $a 2] [unit $b 2] [unit $b 2] [unit $a 2]]
 }
 
-# Two-finger units of a and b in turn, for the left half of a mirrored row. The single finger of an odd count goes first.
-proc alternate {a b} {
+# Half the fingers of a and of b in turn, for the left half of a row reflected about x = 0 without
+# a swap, so that each device has its centroid on the centre line. An odd finger is left to the caller.
+proc interleave {a b} {
+    if {[ng $a] != [ng $b]} {error "$a and $b need equal finger counts"}
+    set count [expr {[ng $a] / 2}]
     set items {}
-    if {[ng $a] % 2} {lappend items [unit $a 1]}
-    for {set index 0} {$index < [ng $a] / 2} {incr index} {lappend items [unit [expr {$index % 2 ? $b : $a}] 2]}
+    for {set index 0} {$index < $count / 2} {incr index} {lappend items [unit $a 2] [unit $b 2]}
+    if {$count % 2} {lappend items [unit $a 1] [unit $b 1]}
     return $items
+}
+
+# The odd fingers of a and b, side by side on the centre line
+proc odd {a b} {
+    if {[ng $a] % 2 == 0} {return {}}
+    return [list [unit $a 1] [unit $b 1]]
 }
 
 proc resistor {name {bars 1}} {
@@ -529,7 +538,8 @@ if {[catch {
     set drawn {}
 
     # ROWS OF DEVICES
-    # Lists marked half are the left half of a row mirrored about x = 0.
+    # A list named half is the left half of its row. The right half is the same list reflected,
+    # which keeps each device about the centre line, or mirrored with the sides swapped.
     set pair_row [concat [list [dummy XMinp]] [fingers XMreplicap] [centroid XMinp XMinn] [fingers XMreplican] [list [dummy XMinn]]]
 
     # the two tails share every terminal, so their fingers are drawn as one device
@@ -553,8 +563,10 @@ if {[catch {
     }
     set out_n_row [concat $out_n_half $out_n_middle [mirror $out_n_half]]
 
-    set top_half [concat [list [dummy XMtopp]] [alternate XMtopp XMtopn]]
-    set top_row [concat $top_half [fingers XMpairmirror] [mirror $top_half]]
+    # The odd top fingers and the single-finger branch devices of the two sides stand together in the middle
+    set top_half [concat [list [dummy XMtopp]] [interleave XMtopp XMtopn] [half XMpairmirror]]
+    set top_middle [list [unit XMbranchp 1] {*}[odd XMtopp XMtopn] [unit XMbranchn 1]]
+    set top_row [concat $top_half $top_middle [lreverse $top_half]]
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
     set p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
@@ -563,10 +575,10 @@ if {[catch {
     }
     set out_p_row [concat $out_p_half [mirror $out_p_half]]
 
-    set fold_half [concat [list [dummy XMbranchp]] [fingers XMbranchp] [fingers XMcmtopp] [fingers XMcmslowp] \
-        [list [dummy XMpcascodep]] [alternate XMpcascodep XMpcascoden]]
     set switch_p_half [concat [list [dummy XMcompswpp]] [fingers XMcompswpp]]
-    set fold_row [concat $switch_p_half $fold_half $p_middle [mirror $fold_half] [mirror $switch_p_half]]
+    set fold_half [concat [list [dummy XMcmslowp]] [interleave XMcmslowp XMcmslown] [interleave XMcmtopp XMcmtopn] \
+        [list [dummy XMpcascodep]] [interleave XMpcascodep XMpcascoden]]
+    set fold_row [concat $switch_p_half $fold_half $p_middle [lreverse $fold_half] [mirror $switch_p_half]]
 
     set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRzeromainp] [resistor XRcmdegenp]]
     set resistor_row [concat $resistor_half [mirror $resistor_half]]
