@@ -145,23 +145,65 @@ proc spine_width {net} {
     return 0.4
 }
 
-# Nets that must stay light take the tracks next to the devices, and the supplies the far ones
+# Nets that must stay light take the tracks next to the devices, then the other nets of the half
+# circuits, then the nets that both halves share
 proc rank {net} {
     set index [lsearch $::near $net]
-    if {$index < 0} {set index [expr {100 + [lsearch $::order $net]}]}
-    return $index
+    if {$index >= 0} {return $index}
+    set index [lsearch $::order $net]
+    return [expr {([dict exists $::sides $net] ? 100 : 200) + $index}]
 }
 
 proc by_rank {a b} {expr {[rank $a] - [rank $b]}}
 
-# Stacks one channel's tracks upward from y, nearest the devices first, returns {top {net y ...}}
-proc channel {nets y side} {
+# Widens the reach {x1 x2} of a net in a dict
+proc reach {name net x1 x2} {
+    upvar $name extents
+    if {[dict exists $extents $net]} {
+        lassign [dict get $extents $net] old1 old2
+        set x1 [expr {min($x1, $old1)}]
+        set x2 [expr {max($x2, $old2)}]
+    }
+    dict set extents $net [list $x1 $x2]
+}
+
+# a track's reach, out to its spine
+proc span {extents net} {
+    lassign [dict get $extents $net] x1 x2
+    set xs [dict get $::spine $net]
+    set half [expr {[spine_width $net] / 2.0 + 0.2}]
+    return [list [expr {min($x1, $xs - $half)}] [expr {max($x2, $xs + $half)}]]
+}
+
+# Stacks one channel's tracks upward from y, nearest the devices first, and returns {top {net y ...}}.
+# The rank lists read the same backwards with the sides swapped, so each half circuit meets the
+# mirror image of the other's neighbours. Two halves whose tracks would not overlap share a level,
+# which keeps their stubs equally long. A wider space parts the rank groups, where that symmetry breaks.
+proc channel {extents y side} {
+    set levels {}
+    set placed {}
+    foreach net [lsort -command by_rank [dict keys $extents]] {
+        if {$net in $placed} continue
+        set level [list $net]
+        set partner [swap $net]
+        if {$partner ne $net && [dict exists $extents $partner]} {
+            lassign [span $extents $net] a1 a2
+            lassign [span $extents $partner] b1 b2
+            if {$a2 + 0.5 < $b1 || $b2 + 0.5 < $a1} {lappend level $partner}
+        }
+        lappend placed {*}$level
+        lappend levels $level
+    }
+    if {$side eq "lower"} {set levels [lreverse $levels]}
+
     set tracks {}
-    set nets [lsort -unique -command by_rank $nets]
-    if {$side eq "lower"} {set nets [lreverse $nets]}
-    foreach net $nets {
+    set group {}
+    foreach level $levels {
+        set net [lindex $level 0]
+        if {$group ne {} && [rank $net] / 100 != $group} {set y [expr {$y + 0.9}]}
+        set group [expr {[rank $net] / 100}]
         set h [track_width $net]
-        dict set tracks $net [expr {$y + 0.3 + $h / 2.0}]
+        foreach member $level {dict set tracks $member [expr {$y + 0.3 + $h / 2.0}]}
         set y [expr {$y + 0.3 + $h}]
     }
     return [list [expr {$y + 0.3}] $tracks]
@@ -208,18 +250,21 @@ proc row {type items y} {
 
     # lower channel first: its nets come from the items, less the gates tied to the strip below
     set lower {}
+    set x [expr {-$total / 2.0}]
     foreach item $items {
+        set x2 [expr {$x + [item_width $item]}]
         switch [lindex $item 0] {
-            m {lappend lower [lindex $item 5]}
-            r {lappend lower [lindex $item 4]}
-            chain {
-                lappend lower [lindex $item 4]
-                if {[lindex $item 3] % 2 == 0} {lappend lower [lindex $item 5]}
-            }
+            m {set nets [lindex $item 5]}
+            r {set nets [lindex $item 4]}
+            chain {set nets [lrange $item 4 [expr {[lindex $item 3] % 2 ? 4 : 5}]]}
         }
+        foreach net $nets {
+            if {$net ne $rail_net} {reach lower $net $x $x2}
+        }
+        set x [expr {$x2 + 0.4}]
     }
-    set lower [lsearch -all -inline -not -exact $lower $rail_net]
-    lassign [channel $lower $y lower] y lower_tracks
+    # the gate tracks keep as far from the strip's metal3 as the upper tracks do from the next row's
+    lassign [channel $lower [expr {$y + 1.0}] lower] y lower_tracks
     set ybase [expr {$y + 0.9}]
 
     set pins {}
@@ -235,7 +280,8 @@ proc row {type items y} {
     }
     set upper {}
     foreach pin $pins {
-        if {[lindex $pin 1] eq "top"} {lappend upper [lindex $pin 0]}
+        lassign $pin net side xpin
+        if {$side eq "top"} {reach upper $net $xpin $xpin}
     }
     lassign [channel $upper [expr {$ybase + $height + 1.0}] upper] ytop upper_tracks
     if {$type eq "p"} {lappend ::wells $ytop}
@@ -417,13 +463,19 @@ set order {
     quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
     inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_main_n comp_switch_n comp_n lower_n outn
 }
-set near {fold_p fold_n drive_p drive_n lower_p lower_n comp_p comp_n tail sink_p sink_n inp inn outp outn}
+set near {outp lower_p comp_p sink_p inp drive_p fold_p tail fold_n drive_n inn sink_n comp_n lower_n outn}
 set sides {}
 foreach {left right} {outp outn lower_p lower_n comp_p comp_n comp_switch_p comp_switch_n comp_main_p comp_main_n
                       drive_p drive_n sink_p sink_n fold_p fold_n ref_tailp ref_tailn sense_tailp sense_tailn
                       sensep sensen inp inn} {
     dict set sides $left $right
     dict set sides $right $left
+}
+
+# the half-circuit nets of both lists must read the same backwards with the sides swapped
+foreach list {order near} {
+    set halves [lmap net [set $list] {if {[dict exists $sides $net]} {set net} else continue}]
+    if {[lmap net [lreverse $halves] {swap $net}] ne $halves} {error "the $list list is not symmetric"}
 }
 
 # track and spine widths; the output stage carries up to 5 mA a side
