@@ -377,12 +377,18 @@ proc cap_row {left right y} {
 # SPINES
 # Each net has one metal4 spine in the central band. Its tracks meet it with via3 and its cap straps with via4.
 proc spine_positions {} {
-    set x [expr {-$::band_width / 2.0}]
+    set x 0.0
+    set previous {}
     foreach net $::order {
+        if {$previous ne {}} {
+            set x [expr {$x + ($net in $::apart || $previous in $::apart ? 1.6 : 0.4)}]
+        }
         set ws [spine_width $net]
         dict set ::spine $net [expr {$x + $ws / 2.0}]
-        set x [expr {$x + $ws + 0.4}]
+        set x [expr {$x + $ws}]
+        set previous $net
     }
+    dict for {net xs} $::spine {dict set ::spine $net [expr {$xs - $x / 2.0}]}
 }
 
 proc spines {} {
@@ -480,8 +486,10 @@ foreach list {order near} {
 
 # track and spine widths; the output stage carries up to 5 mA a side
 set wide {vdd {3.0 4.0} vss {3.0 4.0} outp {2.0 3.0} outn {2.0 3.0}}
-set band_width -0.4
-foreach net $order {set band_width [expr {$band_width + [spine_width $net] + 0.4}]}
+
+# The drive spines ran beside the comp_main spines for most of the cell's height, which put 17 fF
+# on each drive node, so they keep 1.6 um to their neighbours.
+set apart {drive_p drive_n}
 
 # SCHEMATIC
 # Sizes, finger counts and nets are read from cells/rejamp.sp, so the rows below only say where
