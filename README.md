@@ -191,21 +191,53 @@ Neither corner runs in CI, and both items stand in `signoff/pending`.
 rejamp is drawn by `layout/rejamp.tcl` from the kit's Magic generators and built by
 `make layout` into `build/layout/rejamp.gds`. The script reads each device's size and finger
 count from `cells/rejamp.sp` and places it in rows with the matching of the plan (a
-common-centroid input pair with dummies, interdigitated tails, tops, sinks and CMFB pairs,
-output fingers mirrored about the centre line). A ptap strip on vss runs along every NMOS row
-and an ntap strip on vdd along every PMOS row. Every capacitor is built from equal MIM units
-of at most 30 um a side, which `cells/rejamp.sp` writes as repeated instances.
+common-centroid input pair with dummies, interdigitated tails, sinks and CMFB pairs, top,
+cascode and common-mode source fingers reflected about the centre line with their own device,
+output fingers mirrored about it). The odd top fingers and the single-finger branch sources
+of the two sides stand together in the middle of the top row, and the compensation switches
+sit one side each at the ends of the sink and fold rows. A ptap strip on vss runs along every
+NMOS row and an ntap strip on vdd along every PMOS row. Every capacitor is built from equal
+MIM units of at most 30 um a side, which `cells/rejamp.sp` writes as repeated instances. The
+Miller capacitance of each side is a 1.2 pF unit and a 0.4 pF unit behind the switch, each
+drawn in a row of its own.
+
+Each wiring channel stacks its tracks so that the two half circuits meet mirror images of
+each other's neighbours, and the two halves of a pair whose tracks do not overlap share one
+level. The script stops when a schematic device has no place in a row, and when the n twin
+of a mirrored p device differs from its mirror image.
 
 ![rejamp layout](doc/rejamp_layout.png)
 
-`signoff run signoff/rejamp.toml` in the same run ends in SIGNOFF PASS: DRC has zero errors,
-LVS matches, and the planted layout fault (the inn replica drawn with its gate on inp) is
-caught by LVS. The cell measures 225.8 um by 217.9 um (49,200 um2). The open-loop
-unity-gain frequency of the drawn cell into Cfb and Rfb (`benches/open_loop.sp`) is:
+`signoff run signoff/rejamp.toml` ends in SIGNOFF PASS: DRC has zero errors, LVS matches
+(93 devices, 12 ports), and the planted layout fault (the inn replica drawn with its gate on
+inp) is caught by LVS. The cell measures 231.3 um by 241.1 um (55,800 um2). The open-loop
+unity-gain frequency into Cfb and Rfb (`benches/open_loop.sp`) is:
 
 | corner | tt | ss_cold_lowrc | ss_hot_lowrc | ss_hot_highrc | ff_cold_lowrc |
 | --- | --- | --- | --- | --- | --- |
-| extracted, MHz (at least 140) | 210.9 | 226.5 | 176.0 | 158.1 | 277.1 |
+| extracted, MHz (at least 140) | 202.5 | 216.7 | 168.9 | 152.3 | 265.4 |
+| schematic, MHz | 210.2 | 225.4 | 175.9 | 158.0 | 275.9 |
+
+The drawing takes 3.6 to 4.0 % off the schematic's figure, and no single net dominates.
+Without the wiring capacitance of any one net the figure at ss_hot_highrc rises by at most
+1.6 MHz (fold_p or fold_n, then lower, out and drive).
+
+The filter was run once on this drawing at ss_hot_lowrc, the corner of the input-impedance
+and rejection rows (`signoff sim signoff/ardvane.toml loops` and `ac --samples 0`, with and
+without `--schematic`):
+
+| figure at ss_hot_lowrc | extracted | schematic | limit |
+| --- | --- | --- | --- |
+| tia_pm, deg | 61.1 | 60.6 | at least 45 |
+| tia_cm_pm, deg | 47.7 | 47.7 | at least 45 |
+| rej_pm, deg | 58.1 | 57.7 | at least 45 |
+| rej_cm_pm, deg | 65.1 | 64.9 | at least 45 |
+| pm_low, deg | 54.5 | 54.9 | at least 45 |
+| pm_wide, deg | 51.6 | 51.5 | at least 45 |
+| tz_1mhz, dBOhm | 59.23 | 59.23 | 59 to 61 |
+| bw, MHz | 10.31 | 10.34 | 8 to 13 |
+| rejection_50mhz, dB | 22.12 | 22.47 | at least 20 |
+| zin, Ohm | 11.21 (53.7 MHz) | 10.89 (55.0 MHz) | at most 20 |
 
 The picture is drawn by `scripts/layout_png.py` from the GDS (`make doc/rejamp_layout.png`,
 with KLayout's Python module in `PYTHON_EXE`); it is a generated file.
