@@ -349,6 +349,30 @@ Drawn rejection amplifier
   186 fF. The columns now stay on metal1 up to the top of the fingers, and the nets that must
   stay light take the tracks next to the devices, which brought the folds to 114 to 128 fF.
   The drawn wiring costs about 4 degrees of open-loop phase at the unity-gain crossing.
+- **Miller units of two sizes.** With the compensation split into 1.2 pF and 0.4 pF, each side's
+  two units no longer matched, and the script stopped at "XCcompp2 is no square of 28.56 um".
+  Each unit size now has a capacitor row of its own.
+- **Gate metal beside a 0.15 um finger.** The hold devices (W 0.15 um, L 5 um) failed M1.b,
+  because the generator's gate strip passed 0.145 um from the diffusion contact pads, which are
+  wider than the finger. A finger narrower than 0.3 um is drawn without the strip, and its
+  diffusion column starts inside the contact pad.
+- **A stale GDS after a script error.** A check placed among the net lists, outside the
+  script's catch, stopped the script, Magic exited 0 and ``make layout`` kept the previous
+  GDS. The GDS is now removed before Magic runs.
+- **Cross coupling of the halves.** Each channel stacked its nets as fold_p, fold_n, drive_p,
+  drive_n, so fold_n ran beside drive_p along the fold row (6.5 fF against 0.3 fF for the
+  mirror pair). The rank lists now read the same backwards with the sides swapped, which
+  stacks drive_p, fold_p, fold_n, drive_n.
+- **Gate tracks beside the tap strip.** The first gate track lay 0.3 um from the strip's
+  metal3, which gave inn 6 fF more than inp in the input pair row. Gate tracks now keep 1.3 um
+  from the strip, as the upper tracks do from the next row's.
+- **Longer stubs on one side.** In a symmetric stack the n nets lie further from the devices,
+  and their longer stubs ran beside the source stubs, which put 17 fF more on outn than on outp
+  and 13 fF more on comp_main_n. The two halves of a pair whose tracks do not overlap (the one
+  sided output, switch and hold devices) now share a level.
+- **Drive spines beside comp_main.** The comp_main spine ran beside drive's for most of the
+  cell's height, 17 fF on each drive node. The drive spines keep 1.6 um to their neighbours,
+  which took drive from 108 to 95 fF. The unity-gain frequency did not move.
 
 Benches
 -------
