@@ -233,11 +233,38 @@ Row 27's smaller findings stand as follows.
 
 - The TIA's low-range Miller bank now has a 4.5 kOhm rppd Rc behind a 40 um switch, and its
   low-range margin reads 59.3 degrees or more at every corner (design notes, TIA op-amp).
-- The rejamp CMFB tails keep 7.5 mV of saturation margin (Vds - Vdsat) at ss_cold_lowrc and
-  ss_cold_highrc, 15.5 to 16.9 mV at the hot slow corners and 96 mV or more elsewhere, from
-  an operating point of the extracted core. Doubling each CMFB pair device to W 60 um in 8
-  fingers at L 0.5 um raised the cold margin to 28 mV and cost about 1.2 degrees of the
-  rejamp's common-mode margins, in a run on a copy of the extraction. rejamp is drawn, so the
-  change waits for its next drawing and is listed in ``signoff/pending``.
-- The drawn rejamp's top-device split, one-sided current sources, fold_n coupling and input
-  wiring wait for the same drawing and are listed in ``signoff/pending``.
+- The rejamp CMFB pair devices are W 60 um in 8 fingers at L 0.5 um in the redrawn core. From
+  an operating point of its extraction in the open-loop deck (run once outside CI), the CMFB
+  tails keep 28.0 mV of saturation margin (Vds - Vdsat) at ss_cold_lowrc and ss_cold_highrc,
+  43 mV or more at the hot slow corners and 120 mV or more at tt and ff_cold_lowrc.
+- The redrawn rejamp is balanced as below. The capacitances are wiring from
+  ``signoff extract signoff/rejamp.toml rejamp``, and a centroid is the mean finger position
+  from the cell's centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - previous drawing
+     - this drawing
+   * - top fingers of each side, left and right of the centre line
+     - 13 and 10, centroid 4.26 um off
+     - 12 and 11, centroid 0.05 um off
+   * - branch, fast and slow common-mode sources
+     - one side each, 30 to 40 um off
+     - fast and slow sources on the centre line, branch sources side by side 3.1 um off
+   * - fold_n to drive_p, fold_p to drive_n
+     - 6.5 fF, 0.3 fF
+     - 0.5 fF, 0.3 fF
+   * - inp, inn
+     - 39.1 fF, 45.4 fF
+     - 39.8 fF, 40.4 fF
+   * - fold_p, fold_n
+     - 113.7 fF, 127.6 fF
+     - 134.3 fF, 134.7 fF
+   * - drive_p, drive_n
+     - 101.7 fF, 104.6 fF
+     - 94.6 fF, 94.8 fF
+   * - outp, outn
+     - 224.9 fF, 243.3 fF
+     - 237.2 fF, 237.4 fF
