@@ -625,7 +625,7 @@ if {[catch {
 
     # The odd top fingers and the single-finger branch devices of the two sides stand together in the middle
     set top_half [concat [list [dummy XMtopp]] [interleave XMtopp XMtopn] [half XMpairmirror]]
-    set top_middle [list [unit XMbranchp 1] {*}[odd XMtopp XMtopn] [unit XMbranchn 1]]
+    set top_middle [concat [fingers XMbranchp] [odd XMtopp XMtopn] [fingers XMbranchn]]
     set top_row [concat $top_half $top_middle [lreverse $top_half]]
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
