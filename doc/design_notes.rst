@@ -321,6 +321,51 @@ Band-edge trim
   ss_hot_lowrc at +5.0 %, against an aim of 5 %. A map that put ss_hot_highrc one code up
   would put ff_cold_lowrc one code down at -5 %, so the least-squares map is kept.
 
+20 MHz range
+------------
+
+The 20 MHz range halves every capacitor that sets a time constant: each becomes a wide part,
+always in, and a main bank that the 10 MHz and low ranges switch in. Chf's part across stays
+whole (a switch across the virtual grounds within 2 % would be about 18 mm wide), so the wide
+range sees about 450 pF a side where halving would give 325.
+
+- **Main-bank switches at L 0.13 um.** At a VCM node at ss, -20 C and 1.08 V an L 0.13 um switch
+  gives 158 Ohm for 100 um and an L 0.3 um one 57 Ohm, because its threshold is lower. Every
+  main-bank switch at a VCM node (CTIA, Cfb, Cin, Cx) is L 0.3 um, which held the CTIA bank
+  under Rz with 800 um and the Cfb bank under Rfb with 2.4 mm; those at 0 V nodes (Chf, twin-T)
+  stay at L 0.13 um.
+- **PMOS Miller switches starved at ss cold.** The first cut put each amplifier's switched
+  Miller half behind a PMOS with its gate at 0 V. With only the first-stage level (0.46 to
+  0.48 V at ss cold) as gate drive they gave 9.5 kOhm in tia_opamp and 36 kOhm in rejamp, so
+  the 10 MHz range lost its main Miller half when cold: tia_cm_pm read 39.5 degrees and the
+  10 MHz band edge 8.65 MHz at ss_cold_highrc. Each switch is now a transmission gate (NMOS at
+  L 0.3 um for ss cold, PMOS for ff cold), and each half has its own zero resistor that takes
+  up the switch's resistance.
+- **A Miller switch raised the 10 MHz product fourfold.** With the PMOS switches the 10 MHz
+  product at ss_cold_lowrc read 0.97 uA against 0.25 uA on the cells before the wide range
+  (``signoff sim`` of im3 with a 100 ns window, schematic). An ideal resistor in place of the
+  TIA's switch alone gave 0.20 uA, and every main-bank switch of the passive network replaced
+  the same way changed nothing, so the product came from the switches' resistance moving with
+  the Miller current. The transmission gates read 0.20 uA.
+- **Half of Cc left the TIA's common-mode loop at 27.5 degrees** at ss_hot_lowrc, because its
+  crossover doubled too. Doubling the CMFB degeneration in the 20 MHz range held the outputs
+  at 1.02 V at ss_hot_lowrc and left 66 mV of common-mode error at ss_hot_highrc. A 4 pF lag on
+  the CMFB sense node, switched in with ``wide``, gives 52.1 degrees with the static error
+  unchanged.
+- **Half of rejamp's Ccomp left 42.5 to 46 degrees,** and its outputs swung rail to rail nine
+  times after a late reference at tt. Raising the switched unit's zero resistor to 800 to
+  1500 Ohm gave 46 to 53 degrees with the swings left. A 1.2 pF unit always in and a 0.4 pF
+  unit switched give 55.9 degrees.
+- **Wider rejamp CMFB pairs cost 1 to 2 degrees.** The CMFB pair devices went to 60 um in 8
+  fingers for the tails' saturation margin at ss cold (7.5 to 28 mV), which cost pm_low about
+  1.4 degrees at ss_cold_lowrc; 6 kOhm of degeneration in place of 5 gives it back.
+- **The wide band edge follows CTIA least when hot.** In the 20 MHz range the TIA's crossover
+  lies closer to the band edge, so at ss_hot_lowrc code 0 to 15 moves the edge only 1.36
+  times (1.68 at tt), and at ss_hot_highrc even code 0 leaves it below the window's geometric
+  centre. ``scripts/trim_map.py`` then found no code for those corners and stopped. It now
+  reads the code that a corner would want from its end step, up to four codes past 0 or 15,
+  so that such a corner still pulls the fit the right way and the map holds it at the end.
+
 Drawn rejection amplifier
 -------------------------
 
