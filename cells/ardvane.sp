@@ -26,78 +26,78 @@ Xtia vg_tiap vg_tian tia_outp tia_outn outp outn vcm itia1 itia2 sel sel_b wide 
 
 XRtiap outn vg_tiap vss rppd w=2u l=3.645u b=0      $ 506 Ohm with contacts, gain centred
 XRtian outp vg_tian vss rppd w=2u l=3.645u b=0
-XCtiap outn ctp cap_cmim w=110.1u l=110.1u              $ 18.2 pF, 0.79 of the 23 pF wide part
-XCtian outp ctn cap_cmim w=110.1u l=110.1u
+XCtiap outn ctp cap_cmim w=107.3u l=107.3u              $ 17.3 pF, 0.79 of the 21.85 pF wide part
+XCtian outp ctn cap_cmim w=107.3u l=107.3u
 XRzp ctp vg_tiap vss rsil w=2u l=2u b=0             $ 10 Ohm, damps the output zero
 XRzn ctn vg_tian vss rsil w=2u l=2u b=0
 
 * CTIA MAIN BANK
 * On in the 10 MHz and low ranges, beside Rz so that the bank keeps today's zero. At a VCM
 * node L 0.3 um gives about a third of the on-resistance of L 0.13 um at ss cold.
-XCtiamp outn ctia_main_p cap_cmim w=104.4u l=104.4u     $ 16.4 pF, 0.79 of the 20.7 pF main bank
+XCtiamp outn ctia_main_p cap_cmim w=107.3u l=107.3u     $ 17.3 pF, 0.79 of the 21.85 pF main bank
 XMctiamsp ctp main_ctia ctia_main_p vss sg13_lv_nmos w=800u l=0.3u ng=80  $ 7 Ohm at ss cold, under Rz
 XMctiamhp ctia_main_p wide outn vss sg13_lv_nmos w=0.15u l=5u
-XCtiamn outp ctia_main_n cap_cmim w=104.4u l=104.4u
+XCtiamn outp ctia_main_n cap_cmim w=107.3u l=107.3u
 XMctiamsn ctn main_ctia ctia_main_n vss sg13_lv_nmos w=800u l=0.3u ng=80
 XMctiamhn ctia_main_n wide outp vss sg13_lv_nmos w=0.15u l=5u
 
 * CTIA TRIM, WIDE PART
 * Binary units of 0.032 of the part, switched at the virtual ground. Each switch gives its unit
 * the time constant of Rz with CTIA at ss cold, so the units add no zero of their own.
-XCtrim0p outn ctrim0_p cap_cmim w=22.15u l=22.15u $ 0.74 pF
+XCtrim0p outn ctrim0_p cap_cmim w=21.6u l=21.6u $ 0.70 pF
 XMtrim0sp vg_tiap ctia_on0 ctrim0_p vss sg13_lv_nmos w=10u l=0.3u ng=1 $ 570 Ohm at ss cold
 XMtrim0hp ctrim0_p ctia_off0 outn vss sg13_lv_nmos w=0.15u l=5u
-XCtrim0n outp ctrim0_n cap_cmim w=22.15u l=22.15u
+XCtrim0n outp ctrim0_n cap_cmim w=21.6u l=21.6u
 XMtrim0sn vg_tian ctia_on0 ctrim0_n vss sg13_lv_nmos w=10u l=0.3u ng=1
 XMtrim0hn ctrim0_n ctia_off0 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCtrim1p outn ctrim1_p cap_cmim w=31.3u l=31.3u $ 1.47 pF
+XCtrim1p outn ctrim1_p cap_cmim w=30.5u l=30.5u $ 1.40 pF
 XMtrim1sp vg_tiap ctia_on1 ctrim1_p vss sg13_lv_nmos w=20u l=0.3u ng=2 $ 290 Ohm at ss cold
 XMtrim1hp ctrim1_p ctia_off1 outn vss sg13_lv_nmos w=0.15u l=5u
-XCtrim1n outp ctrim1_n cap_cmim w=31.3u l=31.3u
+XCtrim1n outp ctrim1_n cap_cmim w=30.5u l=30.5u
 XMtrim1sn vg_tian ctia_on1 ctrim1_n vss sg13_lv_nmos w=20u l=0.3u ng=2
 XMtrim1hn ctrim1_n ctia_off1 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCtrim2p outn ctrim2_p cap_cmim w=44.3u l=44.3u $ 2.94 pF
+XCtrim2p outn ctrim2_p cap_cmim w=43.2u l=43.2u $ 2.80 pF
 XMtrim2sp vg_tiap ctia_on2 ctrim2_p vss sg13_lv_nmos w=40u l=0.3u ng=4 $ 145 Ohm at ss cold
 XMtrim2hp ctrim2_p ctia_off2 outn vss sg13_lv_nmos w=0.15u l=5u
-XCtrim2n outp ctrim2_n cap_cmim w=44.3u l=44.3u
+XCtrim2n outp ctrim2_n cap_cmim w=43.2u l=43.2u
 XMtrim2sn vg_tian ctia_on2 ctrim2_n vss sg13_lv_nmos w=40u l=0.3u ng=4
 XMtrim2hn ctrim2_n ctia_off2 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCtrim3p outn ctrim3_p cap_cmim w=62.7u l=62.7u $ 5.89 pF
+XCtrim3p outn ctrim3_p cap_cmim w=61.1u l=61.1u $ 5.59 pF
 XMtrim3sp vg_tiap ctia_on3 ctrim3_p vss sg13_lv_nmos w=80u l=0.3u ng=8 $ 72 Ohm at ss cold
 XMtrim3hp ctrim3_p ctia_off3 outn vss sg13_lv_nmos w=0.15u l=5u
-XCtrim3n outp ctrim3_n cap_cmim w=62.7u l=62.7u
+XCtrim3n outp ctrim3_n cap_cmim w=61.1u l=61.1u
 XMtrim3sn vg_tian ctia_on3 ctrim3_n vss sg13_lv_nmos w=80u l=0.3u ng=8
 XMtrim3hn ctrim3_n ctia_off3 outp vss sg13_lv_nmos w=0.15u l=5u
 
 * CTIA TRIM, MAIN BANK
-XCmtrim0p outn cmtrim0_p cap_cmim w=21.0u l=21.0u $ 0.66 pF
+XCmtrim0p outn cmtrim0_p cap_cmim w=21.6u l=21.6u $ 0.70 pF
 XMmtrim0sp vg_tiap ctia_main_on0 cmtrim0_p vss sg13_lv_nmos w=10u l=0.3u ng=1
 XMmtrim0hp cmtrim0_p ctia_main_off0 outn vss sg13_lv_nmos w=0.15u l=5u
-XCmtrim0n outp cmtrim0_n cap_cmim w=21.0u l=21.0u
+XCmtrim0n outp cmtrim0_n cap_cmim w=21.6u l=21.6u
 XMmtrim0sn vg_tian ctia_main_on0 cmtrim0_n vss sg13_lv_nmos w=10u l=0.3u ng=1
 XMmtrim0hn cmtrim0_n ctia_main_off0 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCmtrim1p outn cmtrim1_p cap_cmim w=29.7u l=29.7u $ 1.32 pF
+XCmtrim1p outn cmtrim1_p cap_cmim w=30.5u l=30.5u $ 1.40 pF
 XMmtrim1sp vg_tiap ctia_main_on1 cmtrim1_p vss sg13_lv_nmos w=20u l=0.3u ng=2
 XMmtrim1hp cmtrim1_p ctia_main_off1 outn vss sg13_lv_nmos w=0.15u l=5u
-XCmtrim1n outp cmtrim1_n cap_cmim w=29.7u l=29.7u
+XCmtrim1n outp cmtrim1_n cap_cmim w=30.5u l=30.5u
 XMmtrim1sn vg_tian ctia_main_on1 cmtrim1_n vss sg13_lv_nmos w=20u l=0.3u ng=2
 XMmtrim1hn cmtrim1_n ctia_main_off1 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCmtrim2p outn cmtrim2_p cap_cmim w=42.0u l=42.0u $ 2.65 pF
+XCmtrim2p outn cmtrim2_p cap_cmim w=43.2u l=43.2u $ 2.80 pF
 XMmtrim2sp vg_tiap ctia_main_on2 cmtrim2_p vss sg13_lv_nmos w=40u l=0.3u ng=4
 XMmtrim2hp cmtrim2_p ctia_main_off2 outn vss sg13_lv_nmos w=0.15u l=5u
-XCmtrim2n outp cmtrim2_n cap_cmim w=42.0u l=42.0u
+XCmtrim2n outp cmtrim2_n cap_cmim w=43.2u l=43.2u
 XMmtrim2sn vg_tian ctia_main_on2 cmtrim2_n vss sg13_lv_nmos w=40u l=0.3u ng=4
 XMmtrim2hn cmtrim2_n ctia_main_off2 outp vss sg13_lv_nmos w=0.15u l=5u
 
-XCmtrim3p outn cmtrim3_p cap_cmim w=59.4u l=59.4u $ 5.30 pF
+XCmtrim3p outn cmtrim3_p cap_cmim w=61.1u l=61.1u $ 5.59 pF
 XMmtrim3sp vg_tiap ctia_main_on3 cmtrim3_p vss sg13_lv_nmos w=80u l=0.3u ng=8
 XMmtrim3hp cmtrim3_p ctia_main_off3 outn vss sg13_lv_nmos w=0.15u l=5u
-XCmtrim3n outp cmtrim3_n cap_cmim w=59.4u l=59.4u
+XCmtrim3n outp cmtrim3_n cap_cmim w=61.1u l=61.1u
 XMmtrim3sn vg_tian ctia_main_on3 cmtrim3_n vss sg13_lv_nmos w=80u l=0.3u ng=8
 XMmtrim3hn cmtrim3_n ctia_main_off3 outp vss sg13_lv_nmos w=0.15u l=5u
 
