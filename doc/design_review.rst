@@ -7,10 +7,10 @@ A second reading of the plan later added two cases on the bias and on start-up (
 and 13). Once the first cut met every row on the schematic, its netlists and waveforms were
 read again, and the plan for the drawn core and the model was reviewed by an engineer who
 had no part in it (rows 14 to 19). The landed filter and the plan for the trim, the wide
-range and the offset loop were reviewed in the same way (rows 22 to 27 so far; the findings
-on the wide range and the offset loop come with those parts and stand in
-``signoff/pending`` until then). Each serious case is covered by a bench row, a check or a
-test in this repository.
+range and the offset loop were reviewed in the same way (rows 22 to 30; the findings on the
+offset loop come with it and stand in ``signoff/pending`` until then, as do the five findings
+of the review of the offset loop's plan against the trimmed filter). Each serious case is
+covered by a bench row, a check or a test in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,33 @@ test in this repository.
      - The zin figure takes the source out and row 3 is corrected. The Miller bank, the CMFB
        tails and the drawn balance are given under Open findings below.
      - ``tests/test_figures.py`` takes a known source out of a known impedance.
+   * - 28
+     - The wide range's loops were budgeted at tt, where a check of the principle gave 46 to 57
+       degrees, while today's margins fall 2 to 14 degrees from tt to their worst corner and
+       about 5 pF at the TIA output and 3 pF of off Cfb unit at each rejamp output do not
+       halve.
+     - serious
+     - The wide loops were designed at ss_hot_lowrc with every off bank in place. The TIA's
+       common-mode loop, at 27.5 degrees there with half of Cc, gets a 4 pF lag on its CMFB
+       sense node in the 20 MHz range; rejamp keeps three quarters of Ccomp.
+     - Row ``pm_wide`` (loops bench, worst of the four margins in the 20 MHz range) at every
+       corner.
+   * - 29
+     - Both Miller capacitors must switch with the range, and rejamp's switch changes the drawn
+       core. Left whole, the TIA would cross inside the 20 MHz band.
+     - serious
+     - Half of the TIA's Cc and a quarter of rejamp's Ccomp sit behind transmission gates that
+       ``wide`` opens, each with its own zero resistor; rejamp gains the pin ``wide`` and is
+       drawn again.
+     - ``signoff/rejamp.toml`` (DRC, LVS, ``rejamp_ugf`` on the new drawing) and the loops
+       rows in every range; every filter row runs on the new extraction.
+   * - 30
+     - The wide range and the offset loop nearly double CI, to about 55 CPU minutes more.
+     - minor
+     - The tone benches read one coherent period or microsecond after a short settling time
+       (the 10 MHz product over 100 ns, the 20 MHz one over 50 ns, the 1 MHz tone from
+       0.5 us), and the wide noise, im3 and function decks include the 10 MHz ones.
+     - The clean-clone run of ``.ci/run``; the README lists the time of each part.
 
 Open findings
 -------------
@@ -233,11 +260,38 @@ Row 27's smaller findings stand as follows.
 
 - The TIA's low-range Miller bank now has a 4.5 kOhm rppd Rc behind a 40 um switch, and its
   low-range margin reads 59.3 degrees or more at every corner (design notes, TIA op-amp).
-- The rejamp CMFB tails keep 7.5 mV of saturation margin (Vds - Vdsat) at ss_cold_lowrc and
-  ss_cold_highrc, 15.5 to 16.9 mV at the hot slow corners and 96 mV or more elsewhere, from
-  an operating point of the extracted core. Doubling each CMFB pair device to W 60 um in 8
-  fingers at L 0.5 um raised the cold margin to 28 mV and cost about 1.2 degrees of the
-  rejamp's common-mode margins, in a run on a copy of the extraction. rejamp is drawn, so the
-  change waits for its next drawing and is listed in ``signoff/pending``.
-- The drawn rejamp's top-device split, one-sided current sources, fold_n coupling and input
-  wiring wait for the same drawing and are listed in ``signoff/pending``.
+- The rejamp CMFB pair devices are W 60 um in 8 fingers at L 0.5 um in the redrawn core. From
+  an operating point of its extraction in the open-loop deck (run once outside CI), the CMFB
+  tails keep 28.0 mV of saturation margin (Vds - Vdsat) at ss_cold_lowrc and ss_cold_highrc,
+  43 mV or more at the hot slow corners and 120 mV or more at tt and ff_cold_lowrc.
+- The redrawn rejamp is balanced as below. The capacitances are wiring from
+  ``signoff extract signoff/rejamp.toml rejamp``, and a centroid is the mean finger position
+  from the cell's centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - previous drawing
+     - this drawing
+   * - top fingers of each side, left and right of the centre line
+     - 13 and 10, centroid 4.26 um off
+     - 12 and 11, centroid 0.05 um off
+   * - branch, fast and slow common-mode sources
+     - one side each, 30 to 40 um off
+     - fast and slow sources on the centre line, branch sources side by side 3.1 um off
+   * - fold_n to drive_p, fold_p to drive_n
+     - 6.5 fF, 0.3 fF
+     - 0.5 fF, 0.3 fF
+   * - inp, inn
+     - 39.1 fF, 45.4 fF
+     - 39.8 fF, 40.4 fF
+   * - fold_p, fold_n
+     - 113.7 fF, 127.6 fF
+     - 134.3 fF, 134.7 fF
+   * - drive_p, drive_n
+     - 101.7 fF, 104.6 fF
+     - 94.6 fF, 94.8 fF
+   * - outp, outn
+     - 224.9 fF, 243.3 fF
+     - 237.2 fF, 237.4 fF

@@ -68,7 +68,9 @@ proc item_height {item} {
 proc draw_mos {type item x ybase} {
     lassign $item kind w l nf inner gate outer
     set xc [expr {$x + [mos_width $l $nf] / 2.0}]
-    set options [list w $w l $l nf $nf guard 0 conn_gates 1 topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
+    # A finger narrower than its contacts keeps its gate metal off the contact pads, which the
+    # generator's gate strip would otherwise come within 0.15 um of (M1.b).
+    set options [list w $w l $l nf $nf guard 0 conn_gates [expr {$w >= 0.3}] topc 0 botc 1 viagate 0 viasrc 0 viadrn 0]
     if {$type eq "n"} {
         place sg13_lv_nmos $x [expr {$ybase - 0.37}] {*}$options
     } else {
@@ -82,7 +84,7 @@ proc draw_mos {type item x ybase} {
     set yvia [expr {$ybase + $w + 0.25}]
     for {set column 0} {$column <= $nf} {incr column} {
         set xcol [expr {$xc + ($column - $nf / 2.0) * ($l + 0.38)}]
-        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + $w - 0.2}] [expr {$xcol + 0.15}] [expr {$yvia + 0.72}]
+        rect m1 [expr {$xcol - 0.15}] [expr {$ybase + max($w - 0.2, 0.1)}] [expr {$xcol + 0.15}] [expr {$yvia + 0.72}]
         rect via1 [expr {$xcol - 0.1}] $yvia [expr {$xcol + 0.1}] [expr {$yvia + 0.62}]
         lappend pins [list [expr {$column % 2 ? $inner : $outer}] top $xcol m2 [expr {$yvia - 0.05}]]
     }
@@ -143,23 +145,65 @@ proc spine_width {net} {
     return 0.4
 }
 
-# Nets that must stay light take the tracks next to the devices, and the supplies the far ones
+# Nets that must stay light take the tracks next to the devices, then the other nets of the half
+# circuits, then the nets that both halves share
 proc rank {net} {
     set index [lsearch $::near $net]
-    if {$index < 0} {set index [expr {100 + [lsearch $::order $net]}]}
-    return $index
+    if {$index >= 0} {return $index}
+    set index [lsearch $::order $net]
+    return [expr {([dict exists $::sides $net] ? 100 : 200) + $index}]
 }
 
 proc by_rank {a b} {expr {[rank $a] - [rank $b]}}
 
-# Stacks one channel's tracks upward from y, nearest the devices first, returns {top {net y ...}}
-proc channel {nets y side} {
+# Widens the reach {x1 x2} of a net in a dict
+proc reach {name net x1 x2} {
+    upvar $name extents
+    if {[dict exists $extents $net]} {
+        lassign [dict get $extents $net] old1 old2
+        set x1 [expr {min($x1, $old1)}]
+        set x2 [expr {max($x2, $old2)}]
+    }
+    dict set extents $net [list $x1 $x2]
+}
+
+# a track's reach, out to its spine
+proc span {extents net} {
+    lassign [dict get $extents $net] x1 x2
+    set xs [dict get $::spine $net]
+    set half [expr {[spine_width $net] / 2.0 + 0.2}]
+    return [list [expr {min($x1, $xs - $half)}] [expr {max($x2, $xs + $half)}]]
+}
+
+# Stacks one channel's tracks upward from y, nearest the devices first, and returns {top {net y ...}}.
+# The rank lists read the same backwards with the sides swapped, so each half circuit meets the
+# mirror image of the other's neighbours. Two halves whose tracks would not overlap share a level,
+# which keeps their stubs equally long. A wider space parts the rank groups, where that symmetry breaks.
+proc channel {extents y side} {
+    set levels {}
+    set placed {}
+    foreach net [lsort -command by_rank [dict keys $extents]] {
+        if {$net in $placed} continue
+        set level [list $net]
+        set partner [swap $net]
+        if {$partner ne $net && [dict exists $extents $partner]} {
+            lassign [span $extents $net] a1 a2
+            lassign [span $extents $partner] b1 b2
+            if {$a2 + 0.5 < $b1 || $b2 + 0.5 < $a1} {lappend level $partner}
+        }
+        lappend placed {*}$level
+        lappend levels $level
+    }
+    if {$side eq "lower"} {set levels [lreverse $levels]}
+
     set tracks {}
-    set nets [lsort -unique -command by_rank $nets]
-    if {$side eq "lower"} {set nets [lreverse $nets]}
-    foreach net $nets {
+    set group {}
+    foreach level $levels {
+        set net [lindex $level 0]
+        if {$group ne {} && [rank $net] / 100 != $group} {set y [expr {$y + 0.9}]}
+        set group [expr {[rank $net] / 100}]
         set h [track_width $net]
-        dict set tracks $net [expr {$y + 0.3 + $h / 2.0}]
+        foreach member $level {dict set tracks $member [expr {$y + 0.3 + $h / 2.0}]}
         set y [expr {$y + 0.3 + $h}]
     }
     return [list [expr {$y + 0.3}] $tracks]
@@ -206,18 +250,21 @@ proc row {type items y} {
 
     # lower channel first: its nets come from the items, less the gates tied to the strip below
     set lower {}
+    set x [expr {-$total / 2.0}]
     foreach item $items {
+        set x2 [expr {$x + [item_width $item]}]
         switch [lindex $item 0] {
-            m {lappend lower [lindex $item 5]}
-            r {lappend lower [lindex $item 4]}
-            chain {
-                lappend lower [lindex $item 4]
-                if {[lindex $item 3] % 2 == 0} {lappend lower [lindex $item 5]}
-            }
+            m {set nets [lindex $item 5]}
+            r {set nets [lindex $item 4]}
+            chain {set nets [lrange $item 4 [expr {[lindex $item 3] % 2 ? 4 : 5}]]}
         }
+        foreach net $nets {
+            if {$net ne $rail_net} {reach lower $net $x $x2}
+        }
+        set x [expr {$x2 + 0.4}]
     }
-    set lower [lsearch -all -inline -not -exact $lower $rail_net]
-    lassign [channel $lower $y lower] y lower_tracks
+    # the gate tracks keep as far from the strip's metal3 as the upper tracks do from the next row's
+    lassign [channel $lower [expr {$y + 1.0}] lower] y lower_tracks
     set ybase [expr {$y + 0.9}]
 
     set pins {}
@@ -233,7 +280,8 @@ proc row {type items y} {
     }
     set upper {}
     foreach pin $pins {
-        if {[lindex $pin 1] eq "top"} {lappend upper [lindex $pin 0]}
+        lassign $pin net side xpin
+        if {$side eq "top"} {reach upper $net $xpin $xpin}
     }
     lassign [channel $upper [expr {$ybase + $height + 1.0}] upper] ytop upper_tracks
     if {$type eq "p"} {lappend ::wells $ytop}
@@ -329,12 +377,18 @@ proc cap_row {left right y} {
 # SPINES
 # Each net has one metal4 spine in the central band. Its tracks meet it with via3 and its cap straps with via4.
 proc spine_positions {} {
-    set x [expr {-$::band_width / 2.0}]
+    set x 0.0
+    set previous {}
     foreach net $::order {
+        if {$previous ne {}} {
+            set x [expr {$x + ($net in $::apart || $previous in $::apart ? 1.6 : 0.4)}]
+        }
         set ws [spine_width $net]
         dict set ::spine $net [expr {$x + $ws / 2.0}]
-        set x [expr {$x + $ws + 0.4}]
+        set x [expr {$x + $ws}]
+        set previous $net
     }
+    dict for {net xs} $::spine {dict set ::spine $net [expr {$xs - $x / 2.0}]}
 }
 
 proc spines {} {
@@ -408,25 +462,34 @@ proc add_extblock {file top boxes} {
 }
 
 # NETS
-set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 vdd vss}
+set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 wide vdd vss}
 set order {
-    outp lower_p comp_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
-    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss
+    outp lower_p comp_p comp_switch_p comp_main_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
+    ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss wide wide_b
     quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
-    inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_n lower_n outn
+    inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_main_n comp_switch_n comp_n lower_n outn
 }
-set near {fold_p fold_n drive_p drive_n lower_p lower_n comp_p comp_n tail sink_p sink_n inp inn outp outn}
+set near {outp lower_p comp_p sink_p inp drive_p fold_p tail fold_n drive_n inn sink_n comp_n lower_n outn}
 set sides {}
-foreach {left right} {outp outn lower_p lower_n comp_p comp_n drive_p drive_n sink_p sink_n fold_p fold_n
-                      ref_tailp ref_tailn sense_tailp sense_tailn sensep sensen inp inn} {
+foreach {left right} {outp outn lower_p lower_n comp_p comp_n comp_switch_p comp_switch_n comp_main_p comp_main_n
+                      drive_p drive_n sink_p sink_n fold_p fold_n ref_tailp ref_tailn sense_tailp sense_tailn
+                      sensep sensen inp inn} {
     dict set sides $left $right
     dict set sides $right $left
 }
 
+# the half-circuit nets of both lists must read the same backwards with the sides swapped
+foreach list {order near} {
+    set halves [lmap net [set $list] {if {[dict exists $sides $net]} {set net} else continue}]
+    if {[lmap net [lreverse $halves] {swap $net}] ne $halves} {error "the $list list is not symmetric"}
+}
+
 # track and spine widths; the output stage carries up to 5 mA a side
 set wide {vdd {3.0 4.0} vss {3.0 4.0} outp {2.0 3.0} outn {2.0 3.0}}
-set band_width -0.4
-foreach net $order {set band_width [expr {$band_width + [spine_width $net] + 0.4}]}
+
+# The drive spines ran beside the comp_main spines for most of the cell's height, which put 17 fF
+# on each drive node, so they keep 1.6 um to their neighbours.
+set apart {drive_p drive_n}
 
 # SCHEMATIC
 # Sizes, finger counts and nets are read from cells/rejamp.sp, so the rows below only say where
@@ -461,6 +524,7 @@ proc number {value} {regsub {\.?0+$} [format %.3f $value] ""}
 
 proc device {name} {
     if {![dict exists $::devices $name]} {error "$name is not in the schematic"}
+    dict set ::drawn $name 1
     return [dict get $::devices $name]
 }
 
@@ -501,12 +565,21 @@ proc centroid {a b} {
     return [repeat [expr {[ng $a] / 4}] [unit $a 2] [unit $b 2] [unit $b 2] [unit $a 2]]
 }
 
-# Two-finger units of a and b in turn, for the left half of a mirrored row. The single finger of an odd count goes first.
-proc alternate {a b} {
+# Half the fingers of a and of b in turn, for the left half of a row reflected about x = 0 without
+# a swap, so that each device has its centroid on the centre line. An odd finger is left to the caller.
+proc interleave {a b} {
+    if {[ng $a] != [ng $b]} {error "$a and $b need equal finger counts"}
+    set count [expr {[ng $a] / 2}]
     set items {}
-    if {[ng $a] % 2} {lappend items [unit $a 1]}
-    for {set index 0} {$index < [ng $a] / 2} {incr index} {lappend items [unit [expr {$index % 2 ? $b : $a}] 2]}
+    for {set index 0} {$index < $count / 2} {incr index} {lappend items [unit $a 2] [unit $b 2]}
+    if {$count % 2} {lappend items [unit $a 1] [unit $b 1]}
     return $items
+}
+
+# The odd fingers of a and b, side by side on the centre line
+proc odd {a b} {
+    if {[ng $a] % 2 == 0} {return {}}
+    return [list [unit $a 1] [unit $b 1]]
 }
 
 proc resistor {name {bars 1}} {
@@ -522,18 +595,22 @@ proc resistor {name {bars 1}} {
 # Magic carries on after a script error, so every error ends the run here with a non-zero exit.
 if {[catch {
     set devices [read_schematic cells/rejamp.sp]
+    set drawn {}
 
     # ROWS OF DEVICES
-    # Lists marked half are the left half of a row mirrored about x = 0.
+    # A list named half is the left half of its row. The right half is the same list reflected,
+    # which keeps each device about the centre line, or mirrored with the sides swapped.
     set pair_row [concat [list [dummy XMinp]] [fingers XMreplicap] [centroid XMinp XMinn] [fingers XMreplican] [list [dummy XMinn]]]
 
     # the two tails share every terminal, so their fingers are drawn as one device
     if {[lindex [device XMtailp] 0] ne [lindex [device XMtailn] 0]} {error "the tails no longer share their nets"}
     set tail_row [concat [list [dummy XMtailp]] [fingers XMtailp [expr {[ng XMtailp] + [ng XMtailn]}]] [list [dummy XMtailn]]]
 
+    # the compensation switches sit at the ends of the sink and fold rows, one side each
+    set switch_n_half [concat [list [dummy XMcompswnp]] [fingers XMcompswnp] [fingers XMcompholdp]]
     set sink_half [concat [list [dummy XMsinkp]] [half XMncascodep] [half XMncascoden] [half XMsinkcmp] [half XMsinkcmn] \
         [half XMsinkp] [half XMsinkn]]
-    set sink_row [concat $sink_half [lreverse $sink_half]]
+    set sink_row [concat $switch_n_half $sink_half [fingers XMwideinvn] [lreverse $sink_half] [mirror $switch_n_half]]
 
     set cmfb_half [concat [list [dummy XMcmsensep]] [fingers XMcmtailsensep] [fingers XMcmtailrefp] [centroid XMcmsensep XMcmrefp] \
         [list [dummy XMcmsensep]]]
@@ -546,21 +623,24 @@ if {[catch {
     }
     set out_n_row [concat $out_n_half $out_n_middle [mirror $out_n_half]]
 
-    set top_half [concat [list [dummy XMtopp]] [alternate XMtopp XMtopn]]
-    set top_row [concat $top_half [fingers XMpairmirror] [mirror $top_half]]
+    # The odd top fingers and the single-finger branch devices of the two sides stand together in the middle
+    set top_half [concat [list [dummy XMtopp]] [interleave XMtopp XMtopn] [half XMpairmirror]]
+    set top_middle [concat [fingers XMbranchp] [odd XMtopp XMtopn] [fingers XMbranchn]]
+    set top_row [concat $top_half $top_middle [lreverse $top_half]]
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
     set p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
-    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef} {
+    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef XMwideinvp} {
         lappend p_middle {*}[fingers $name]
     }
     set out_p_row [concat $out_p_half [mirror $out_p_half]]
 
-    set fold_half [concat [list [dummy XMbranchp]] [fingers XMbranchp] [fingers XMcmtopp] [fingers XMcmslowp] \
-        [list [dummy XMpcascodep]] [alternate XMpcascodep XMpcascoden]]
-    set fold_row [concat $fold_half $p_middle [mirror $fold_half]]
+    set switch_p_half [concat [list [dummy XMcompswpp]] [fingers XMcompswpp]]
+    set fold_half [concat [list [dummy XMcmslowp]] [interleave XMcmslowp XMcmslown] [interleave XMcmtopp XMcmtopn] \
+        [list [dummy XMpcascodep]] [interleave XMpcascodep XMpcascoden]]
+    set fold_row [concat $switch_p_half $fold_half $p_middle [lreverse $fold_half] [mirror $switch_p_half]]
 
-    set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRcmdegenp]]
+    set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRzeromainp] [resistor XRcmdegenp]]
     set resistor_row [concat $resistor_half [mirror $resistor_half]]
 
     # MIM units, left and right of the devices
@@ -569,8 +649,19 @@ if {[catch {
         {XCslow3 XCslow4} {XCslowlow3 XCslowlow4}
         {XCslow5 XCslow6} {XCslowlow5 XCslowlow6}
         {XCslow7 XCslow8} {XCslowlow7 XCslowlow8}
-        {XCcompp1 XCcompp2} {XCcompn1 XCcompn2}
+        {XCcompp1} {XCcompn1}
+        {XCcompp2} {XCcompn2}
         {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}
+    }
+
+    # A device that no row takes would only show as an LVS mismatch. A mirrored half draws the n twin
+    # of each p device, which must then be its exact mirror image.
+    dict for {name -} $devices {
+        if {[dict exists $drawn $name] || $name in [concat {*}$cap_rows]} continue
+        set twin [regsub {n$} $name p]
+        if {![dict exists $drawn $twin]} {error "$name has no place in any row"}
+        lassign [device $twin] nets model values
+        if {[device $name] ne [list [lmap net $nets {swap $net}] $model $values]} {error "$name is no mirror image of $twin"}
     }
 
     # DRAWING
