@@ -365,6 +365,35 @@ range sees about 450 pF a side where halving would give 325.
   centre. ``scripts/trim_map.py`` then found no code for those corners and stopped. It now
   reads the code that a corner would want from its end step, up to four codes past 0 or 15,
   so that such a corner still pulls the fit the right way and the map holds it at the end.
+- **The rejamp outputs swung rail to rail after the 1 us ramp at ss cold.** While vdd is low
+  the fold sources lack headroom and the outputs follow vdd, and the slow common-mode path,
+  whose capacitor was split between the rails, ended the ramp with cm_slow at half of vdd and
+  cmslow at 69 to 97 uA, against a working point of 12 to 55 uA. Once the sources recovered,
+  that surplus dropped the outputs to vss. Cx and the halved Cin then took the summing nodes
+  low enough to turn the pair off, and with the pair off the fast path cannot take back more
+  than its own 40 uA, so the outputs stayed at vss until the integrator wound back. In the
+  10 MHz range the heavier summing node kept the pair partly on and the outputs stopped near
+  0.3 V. The same state held the outputs at vss until about 1.2 us at tt and ff in both
+  ranges. When the outputs left vss at ss cold, the step reached the virtual grounds
+  through Cfb and woke the TIA, whose lagged common-mode loop overshot to 0.85 V, and Cin carried
+  that back into the summing nodes. Cslow now hangs from a diode copy of cmslow, so that cmslow
+  ends the ramp at 31 to 46 uA. The outputs then stay between 0.26 and 0.62 of vdd after the
+  ramp in the 20 MHz range, and the TIA outputs peak at 0.58 of vdd at most, against 0.79.
+- **A small diode under Cslow cost the common-mode loop.** With a 40 um diode at 14 uA, its
+  3 kOhm in series with Cslow gave the slow path a proportional term, and pm_low fell from 52.1
+  to 40.7 degrees at ss_cold_lowrc. The diode runs at about 60 uA (1.0 to 1.8 kOhm), and the
+  integrator at half its current into half the capacitance; with the whole integrator the same
+  diode still left 49.3 degrees, with half of it 50.6.
+- **A diode at the working density made the late start overshoot.** With cmslow starting at its
+  working point, the outputs rose from vss to 0.85 of vdd when the reference arrived at
+  ss_hot_lowrc in the 10 MHz range. A slow path that starts strong holds the outputs down and
+  lets them up at the integrator's pace, so the diode runs at about twice cmslow's working
+  density.
+- **A fixed cascode bias in the TIA moved the problem.** With XMB8 fed from vdd through a
+  resistor, so that the pair can conduct before the CMFB mirror comes up, the TIA's outputs no
+  longer fell to vss when the reference arrived late at ss cold, but they rose to 0.7 of vdd at
+  the hot corners and took the rejamp outputs to vdd through Cin. The TIA keeps its cascode bias
+  from the CMFB mirror.
 
 Drawn rejection amplifier
 -------------------------
