@@ -158,6 +158,29 @@ first cut cycled while vdd passed 0.8 to 0.96 V, below the supply range, so its 
 the ramp reads 0. The rejamp outputs still make one swing below 0.83 V on that ramp at
 ss_cold_highrc, which the count does not see because it starts once vdd is final.
 
+In the 20 MHz range the rejamp outputs swung rail to rail after the 1 us ramp and after a late
+reference, because the slow common-mode path ended the ramp far above its working current
+(design notes, 20 MHz range). The slow path's capacitor now hangs from a diode copy of its
+source. Swings on the 1 us ramp and with iref 3 us late, and the rejamp outputs' lowest and
+highest level after vdd is final, as a fraction of vdd, from the startup deck run with
+`wide_level=1` and a 10 us late-reference run (`signoff sim --schematic`, outside CI):
+
+| corner | swings before | swings now | 1 us ramp, now | late iref, now |
+| --- | --- | --- | --- | --- |
+| tt | 0, 0 | 0, 0 | 0.34 to 0.45 | 0.00 to 0.61 |
+| ss_cold_lowrc | 1, 2 | 0, 0 | 0.26 to 0.59 | 0.27 to 1.00 |
+| ss_hot_lowrc | 0, 0 | 0, 0 | 0.36 to 0.46 | 0.00 to 0.58 |
+| ss_hot_highrc | 0, 0 | 0, 0 | 0.35 to 0.46 | 0.00 to 0.62 |
+| ff_cold_lowrc | 0, 3 | 0, 0 | 0.34 to 0.44 | 0.00 to 0.71 |
+| ss_cold_highrc | 1, 2 | 0, 0 | 0.37 to 0.52 | 0.35 to 1.00 |
+| ff_cold_highrc | 0, 0 | 0, 0 | 0.31 to 0.44 | 0.00 to 0.66 |
+
+Before a late reference the outputs sit at vss, or near 0.8 of vdd when cold, so the late run
+reaches one rail by itself. The 100 us ramp in the 20 MHz range shows no swing after the ramp
+at any corner, before or after the change. Below the supply range it still does: the outputs
+cross between the rails 25 times at ss_cold_lowrc and 15 times at ss_cold_highrc while vdd
+passes 0.62 to 0.90 V, and once or twice at the other corners, which the count does not see.
+
 ### Crossings
 
 Two crossings of the specification's ranges are covered by no locked corner. Fast
