@@ -423,6 +423,10 @@ Drawn rejection amplifier
   186 fF. The columns now stay on metal1 up to the top of the fingers, and the nets that must
   stay light take the tracks next to the devices, which brought the folds to 114 to 128 fF.
   The drawn wiring costs about 4 degrees of open-loop phase at the unity-gain crossing.
+- **A net with no spine.** With Cslow hung from the new slow_ref diode, ``make layout`` stopped
+  at "net slow_ref has no place in the spine order". slow_ref takes the spine beside cm_slow,
+  XMslowref joins the middle of the fold row, XRslowref is drawn as ten 9.6 um bars in the
+  middle of the resistor row, and the eight Cslow units fill two capacitor rows.
 - **Miller units of two sizes.** With the compensation split into 1.2 pF and 0.4 pF, each side's
   two units no longer matched, and the script stopped at "XCcompp2 is no square of 28.56 um".
   Each unit size now has a capacitor row of its own.

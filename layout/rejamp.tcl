@@ -466,7 +466,7 @@ set ports {inp inn outp outn sensep sensen vcm ibias1 ibias2 wide vdd vss}
 set order {
     outp lower_p comp_p comp_switch_p comp_main_p drive_p sink_p fold_p ref_tailp sense_tailp sensep inp
     ibias1 branch_bias pcascode_bias ncascode_bias tail pair_mirror vdd vss wide wide_b
-    quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow sense_copy
+    quiet_bias quiet ibias2 vcm cm_sense cm_ref cm_slow slow_ref sense_copy
     inn sensen sense_tailn ref_tailn fold_n sink_n drive_n comp_main_n comp_switch_n comp_n lower_n outn
 }
 set near {outp lower_p comp_p sink_p inp drive_p fold_p tail fold_n drive_n inn sink_n comp_n lower_n outn}
@@ -630,7 +630,7 @@ if {[catch {
 
     set out_p_half [concat [list [dummy XMoutpp]] [fingers XMoutpp] [list [dummy XMoutpp]]]
     set p_middle [concat [list [dummy XMcmloadsense]] [centroid XMcmloadsense XMcmloadref] [list [dummy XMcmloadsense]]]
-    foreach name {XMslowsource XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef XMwideinvp} {
+    foreach name {XMslowsource XMslowref XMsensecopy XMquietref XMquietfeed XMbranchref XMncascoderefp XMpcascoderef XMwideinvp} {
         lappend p_middle {*}[fingers $name]
     }
     set out_p_row [concat $out_p_half [mirror $out_p_half]]
@@ -641,14 +641,12 @@ if {[catch {
     set fold_row [concat $switch_p_half $fold_half $p_middle [lreverse $fold_half] [mirror $switch_p_half]]
 
     set resistor_half [list [resistor XRholdp 20] [resistor XRzerop] [resistor XRzeromainp] [resistor XRcmdegenp]]
-    set resistor_row [concat $resistor_half [mirror $resistor_half]]
+    set resistor_row [concat $resistor_half [list [resistor XRslowref 10]] [mirror $resistor_half]]
 
     # MIM units, left and right of the devices
     set cap_rows {
-        {XCslow1 XCslow2} {XCslowlow1 XCslowlow2}
-        {XCslow3 XCslow4} {XCslowlow3 XCslowlow4}
-        {XCslow5 XCslow6} {XCslowlow5 XCslowlow6}
-        {XCslow7 XCslow8} {XCslowlow7 XCslowlow8}
+        {XCslow1 XCslow2} {XCslow3 XCslow4}
+        {XCslow5 XCslow6} {XCslow7 XCslow8}
         {XCcompp1} {XCcompn1}
         {XCcompp2} {XCcompn2}
         {XCsplitp1 XCsplitp2} {XCsplitn1 XCsplitn2}

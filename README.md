@@ -233,7 +233,7 @@ of a mirrored p device differs from its mirror image.
 
 `signoff run signoff/rejamp.toml` ends in SIGNOFF PASS: DRC has zero errors, LVS matches
 (93 devices, 12 ports), and the planted layout fault (the inn replica drawn with its gate on
-inp) is caught by LVS. The cell measures 231.3 um by 241.1 um (55,800 um2). The open-loop
+inp) is caught by LVS. The cell measures 235.8 um by 245.6 um (57,900 um2). The open-loop
 unity-gain frequency into Cfb and Rfb (`benches/open_loop.sp`) is:
 
 | corner | tt | ss_cold_lowrc | ss_hot_lowrc | ss_hot_highrc | ff_cold_lowrc |
