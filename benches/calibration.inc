@@ -11,8 +11,8 @@ XCcal cal_rc 0 cap_cmim w=170.7u l=170.7u
 * code = centre + slope ln(replica_nominal / replica_tau), rounded and held within 0 to 15, with
 * centre and slope fitted for each range from the trim bench at the seven corners.
 .param replica_nominal=22.13n replica_tau=22.13n
-.param map_centre=6.34 map_slope=27.3 map_centre_low=7.25 map_slope_low=25.2
-.param map_centre_wide=6.34 map_slope_wide=27.3
+.param map_centre=6.23 map_slope=27.84 map_centre_low=7.31 map_slope_low=25.32
+.param map_centre_wide=5.82 map_slope_wide=37.06
 .param trim_code={max(0, min(15, floor(0.5 + (range_level
 + ? map_centre_low + map_slope_low * ln(replica_nominal / replica_tau)
 + : wide_level

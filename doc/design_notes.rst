@@ -363,8 +363,12 @@ range sees about 450 pF a side where halving would give 325.
   lies closer to the band edge, so at ss_hot_lowrc code 0 to 15 moves the edge only 1.36
   times (1.68 at tt), and at ss_hot_highrc even code 0 leaves it below the window's geometric
   centre. ``scripts/trim_map.py`` then found no code for those corners and stopped. It now
-  reads the code that a corner would want from its end step, up to four codes past 0 or 15,
+  reads the code that a corner would want from its end step, up to six codes past 0 or 15,
   so that such a corner still pulls the fit the right way and the map holds it at the end.
+  Splitting CTIA evenly between the wide part and the main bank (the first cut gave the wide
+  part 23 of 43.7 pF) raised the wide edge at ss_hot_highrc by only 2.4 %, to 18.5 MHz at
+  code 0, 5.4 codes short of the centre. That corner ends 9.3 % below the centre, inside the
+  window, and the wide map's slope (37 against 28 in the 10 MHz range) follows from it.
 - **The rejamp outputs swung rail to rail after the 1 us ramp at ss cold.** While vdd is low
   the fold sources lack headroom and the outputs follow vdd, and the slow common-mode path,
   whose capacitor was split between the rails, ended the ramp with cm_slow at half of vdd and

@@ -10,7 +10,7 @@ import numpy as np
 CODES = 16
 RANGES = {"": ("10 MHz", (8.0, 13.0)), "_low": ("2.5 MHz", (2.0, 3.3)), "_wide": ("20 MHz", (16.0, 26.0))}
 NOMINAL_CORNER = "tt"
-EXTRAPOLATED = 4  # codes past either end
+EXTRAPOLATED = 6  # codes past either end
 
 
 class MapError(Exception):

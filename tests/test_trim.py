@@ -150,7 +150,7 @@ def test_ideal_code_reaches_past_either_end_of_the_trim(code):
     assert trim_map.ideal_code(edges, 20.0 * STEP ** code) == pytest.approx(code, abs=1e-6)
 
 
-@pytest.mark.parametrize("code", [-4.5, 19.5])
+@pytest.mark.parametrize("code", [-6.5, 21.5])
 def test_ideal_code_refuses_a_target_far_past_the_trim(code):
     with pytest.raises(trim_map.MapError, match="no code reaches"):
         trim_map.ideal_code(20.0 * STEP ** np.arange(16), 20.0 * STEP ** code)
