@@ -4,7 +4,7 @@ Ardvane datasheet
 Ardvane is a fully differential transimpedance low-pass filter for the baseband of a
 direct-conversion receiver, on IHP SG13G2 at 1.2 V. A passive mixer drives its virtual ground
 with current, and it returns 1 kOhm (60 dBOhm) of differential transimpedance with a band edge
-of 10 MHz or, with ``range_lo`` high, 2.5 MHz.
+of 10 MHz, 20 MHz with ``range_wide`` high, or 2.5 MHz with ``range_lo`` high.
 
 Beside an active-RC TIA (a two-stage Miller op-amp with RTIA and CTIA) sits a rejection path:
 a capacitor Cfb from the virtual ground to the output of a second amplifier, rejamp, whose gain
@@ -24,27 +24,28 @@ CTIA values are nominal, at trim code 6; each part runs from 0.79 to 1.27 of it.
 ::
 
                         RTIA 506 Ohm
-               +-----------/\/\/\-----------+
-               | CTIA 43.7 pF (+110 pF)  Rz |
-               +------||------------/\/\----+
-               |                            |
-    inp o--+---+------| tia_opamp |---------+------o outn
+               +-----------/\/\/\-----------------+
+               | CTIA 21.85 [+21.85] (+110) pF Rz |
+               +------||------------------/\/\----+
+               |                                  |
+    inp o--+---+------| tia_opamp |---------------+------o outn
            |          |  + CMFB   |
-          Chf  125 pF across, 400 pF to ground a side
+          Chf  125 pF across, 200 [+200] pF to ground a side
            |
            +--/\/\---||----+---| rejamp          |---+
            |  Rin   Cin    |   | folded cascode  |   |
-           |  100   8 pF   |   | class-AB output |   |
+           |  100 4 [+4] pF|   | class-AB output |   |
            |               |   | DDA CMFB        |   |
            |               +-||--[ twin-T ]------+---+
-           |               | Cx 1.3 pF  250 Ohm, 4.5 pF
+           |               | Cx 0.65 [+0.65] pF  250 Ohm, 2.25 [+2.25] pF
            |               +------/\/\ Rdc 0.2 MOhm ---+
            |                                           |
            +-----------/\/\--------||------------------+
-                       Rfb 3 Ohm   Cfb 50 pF (+150 pF)
+                       Rfb 3 Ohm   Cfb 25 [+25] pF (+150 pF)
 
     bias: iref 10 uA in, VCM = 0.463 vdd, first stages halved in the low range
-    range_driver: range_lo in, sel and sel_b out to every bank and to bias;
+    range_driver: range_lo and range_wide in, sel and sel_b to the low banks and to bias,
+                  a buffer to each group of main banks, wide to both amplifiers;
                   trim0 to trim3 in, one switch drive for each CTIA trim unit
 
 Pins
@@ -73,6 +74,10 @@ Pins
      - input
      - 0 or vdd, static
      - high selects the 2.5 MHz range
+   * - range_wide
+     - input
+     - 0 or vdd, static
+     - high selects the 20 MHz range, unless range_lo is high
    * - trim0 to trim3
      - input
      - 0 or vdd, static

@@ -3,7 +3,7 @@
 Ardvane is a fully differential transimpedance low-pass filter for the baseband of a
 direct-conversion receiver, on IHP SG13G2 at 1.2 V. A passive mixer drives its virtual ground
 with current, and it returns 1 kOhm (60 dBOhm) of differential transimpedance with a band edge
-of 10 MHz or, with `range_lo` high, 2.5 MHz.
+of 10 MHz, 20 MHz with `range_wide` high, or 2.5 MHz with `range_lo` high.
 
 Beside the usual active-RC TIA (a two-stage Miller op-amp with RTIA and CTIA) sits a rejection
 path: a capacitor Cfb from the virtual ground to the output of a second amplifier, whose gain a
@@ -18,34 +18,45 @@ One side is drawn; the other mirrors it.
 
 ```
                      RTIA 506 Ohm
-            +-----------/\/\/\-----------+
-            | CTIA 43.7 pF (+110 pF)  Rz |
-            +------||------------/\/\----+
-            |                            |
- inp o--+---+------| tia_opamp |---------+------o outn
+            +-----------/\/\/\-----------------+
+            | CTIA 21.85 [+21.85] (+110) pF Rz |
+            +------||------------------/\/\----+
+            |                                  |
+ inp o--+---+------| tia_opamp |---------------+------o outn
         |          |  + CMFB   |
-       Chf  125 pF across, 400 pF to ground a side
+       Chf  125 pF across, 200 [+200] pF to ground a side
         |
         +--/\/\---||----+---| rejamp          |---+
         |  Rin   Cin    |   | folded cascode  |   |
-        |  100   8 pF   |   | class-AB output |   |
+        |  100 4 [+4] pF|   | class-AB output |   |
         |               |   | DDA CMFB        |   |
         |               +-||--[ twin-T ]------+---+
-        |               | Cx 1.3 pF  250 Ohm, 4.5 pF
+        |               | Cx 0.65 [+0.65] pF  250 Ohm, 2.25 [+2.25] pF
         |               +------/\/\ Rdc 0.2 MOhm ---+
         |                                           |
         +-----------/\/\--------||------------------+
-                    Rfb 3 Ohm   Cfb 50 pF (+150 pF)
+                    Rfb 3 Ohm   Cfb 25 [+25] pF (+150 pF)
 
  bias: iref 10 uA in, VCM = 0.463 vdd, first stages halved in the low range
- range_driver: range_lo in, sel and sel_b out to every bank and to bias;
+ range_driver: range_lo and range_wide in, sel and sel_b to the low banks and to bias,
+               a buffer to each group of main banks, wide to both amplifiers;
                trim0 to trim3 in, one switch drive for each CTIA trim unit
 ```
 
-Values in parentheses are the low-range banks, switched in by NMOS switches at each unit's
-quiet end. Cin, Cx and the twin-T capacitors have banks too. Both CTIA values are nominal:
-each CTIA part is a fixed 0.79 of it and four binary trim units of 0.032, set by trim0 to
-trim3.
+Each capacitor that sets a time constant is a wide part, always in, and a main bank in
+brackets, which the 10 MHz and 2.5 MHz ranges switch in; the 20 MHz range runs on the wide
+parts alone, and Chf's part across stays whole in every range. Values in parentheses are the
+low-range banks. Cin, Cx and the twin-T capacitors have low banks too. Banks are switched by
+NMOS switches at each unit's quiet end. In the 20 MHz range both amplifiers also drop part of
+their Miller capacitance behind transmission gates. The CTIA values are nominal: each CTIA
+part (wide part, main bank, low bank) is a fixed 0.79 of it and four binary trim units of
+0.032, set by trim0 to trim3.
+
+| range_lo | range_wide | band edge | main banks | low banks | first stages |
+| --- | --- | --- | --- | --- | --- |
+| 0 | 0 | 10 MHz | on | off | full |
+| 0 | 1 | 20 MHz | off | off | full |
+| 1 | 0 or 1 | 2.5 MHz | on | on | half |
 
 ## Results
 
@@ -305,6 +316,7 @@ every corner, from the node sets in `benches/nodeset.inc`.
 | outp, outn | output | VCM, 0.2 V peak a side for a 0.4 mA step | differential output voltage |
 | iref | input | 10 uA into the pin | reference current from the receiver's bandgap |
 | range_lo | input | 0 or vdd | high selects the 2.5 MHz range |
+| range_wide | input | 0 or vdd | high selects the 20 MHz range, unless range_lo is high |
 | trim0 to trim3 | input | 0 or vdd | CTIA trim code from the receiver's RC calibration, trim3 the largest step |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | also the substrate |
@@ -336,6 +348,9 @@ On a fresh clone:
   `.ci/run` installs what it needs and calls it.
 - `make sweeps` and `make blocker-transistors` run the blocker sweeps on the model and the
   5 mA points at 20 and 50 MHz on the transistors, and write their results to `doc/`.
+- `make range-switch` runs the range changes under a 1 MHz tone (10 MHz, 20 MHz, low,
+  10 MHz, low, 20 MHz, 10 MHz) at tt and ss_cold_highrc, outside CI, and prints each range's
+  tone gain and the time the output takes to rejoin its tone after each change.
 - `python3 scripts/trim_map.py --runs RUN/spec/trim` fits the CTIA trim's code map of each
   range from the trim bench of a signoff run that holds tt and at least two other corners,
   and prints the trimmed band edge at each corner. The map lives in `benches/calibration.inc`.
