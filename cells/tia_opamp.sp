@@ -90,11 +90,12 @@ XMCR2 stage1p vcm cmfb_ref_tail vss sg13_lv_nmos w=20u l=2u ng=2
 * COMMON-MODE LAG, 20 MHZ RANGE
 * Half of Cc doubles the common-mode crossover too, which left 27 degrees at ss_hot_lowrc. The
 * capacitor on the sense node halves the loop gain above about 5 MHz and keeps its DC gain, and so
-* the static error. Its off plate is held to the sense node, because a hold to ground would still
-* give a lag above about 0.5 MHz.
+* the static error. Its off plate is held to ground, the node its switch serves, so that entering
+* the range puts no step on the sense node. Held to the sense node, the plate took the sense node
+* down with it and both outputs went to vdd for 60 ns.
 XCL sense lag_plate cap_cmim w=51.6u l=51.6u ; 4 pF
 XMLS lag_plate wide vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 34 Ohm at ss cold
-XMLH lag_plate wide_b sense vss sg13_lv_nmos w=0.15u l=5u ng=1
+XMLH lag_plate wide_b vss vss sg13_lv_nmos w=0.15u l=5u ng=1
 
 * INPUT COMMON-MODE LIFT
 * The inputs take their DC level from the outputs through RTIA, so after power-up a low input

@@ -352,6 +352,13 @@ range sees about 450 pF a side where halving would give 325.
   at 1.02 V at ss_hot_lowrc and left 66 mV of common-mode error at ss_hot_highrc. A 4 pF lag on
   the CMFB sense node, switched in with ``wide``, gives 52.1 degrees with the static error
   unchanged.
+- **Entering the 20 MHz range sent both TIA outputs to vdd.** In the range-change run at tt
+  (``make range-switch``) the output common mode jumped 635 mV for about 60 ns as the range
+  went to 20 MHz. The lag capacitor's off plate was held to the sense node, so the switch
+  that grounds it pulled the sense node down with it, and the CMFB drove both outputs up. The
+  plate is now held to ground, where its switch takes it, and the jump is 24 mV. The hold's
+  140 kOhm or more in series with 4 pF leaves a little of the lag in the 10 MHz range, which
+  raised tia_cm_pm at ss_hot_lowrc from 47.7 to 49.1 degrees.
 - **Half of rejamp's Ccomp left 42.5 to 46 degrees,** and its outputs swung rail to rail nine
   times after a late reference at tt. Raising the switched unit's zero resistor to 800 to
   1500 Ohm gave 46 to 53 degrees with the swings left. A 1.2 pF unit always in and a 0.4 pF
