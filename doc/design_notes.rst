@@ -406,6 +406,56 @@ range sees about 450 pF a side where halving would give 325.
   the hot corners and took the rejamp outputs to vdd through Cin. The TIA keeps its cascode bias
   from the CMFB mirror.
 
+Range changes
+~~~~~~~~~~~~~
+
+``make range-switch`` (``benches/range_switch.sp``, outside CI) runs a 100 uA, 1 MHz tone through
+the sequence 10 MHz, 20 MHz, low, 10 MHz, low, 20 MHz, 10 MHz, 4 us a range with 10 ns edges on
+the pins, with the trim held at the 10 MHz range's code. At commit 0948acf, on the drawn core,
+every change recovers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tone gain, 10 MHz / 20 MHz / low (dBOhm)
+     - slowest return to the tone within 2 mV
+     - largest output common-mode excursion
+   * - tt
+     - 60.05 / 60.08 / 59.58
+     - 0.17 us (into the low range)
+     - 44 mV
+   * - ss_cold_highrc
+     - 60.81 / 60.83 / 60.42
+     - 0.16 us (into the low range)
+     - 46 mV
+
+Rejection stretch row
+~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row asks for 28 dB at 50 MHz on the model, where the filter reads 23.0 dB at
+ss_hot_lowrc. Three changes to the rejection path were run there with ``signoff sim
+signoff/ardvane.toml ac --corner ss_hot_lowrc --schematic`` at commit 636ed36, each applied to
+a copy of ``cells/ardvane.sp``. None is kept, and the row stays unmet.
+
+- **Chf doubled** (250 pF across and 800 pF to ground a side): 27.5 dB, with the band edge at
+  10.1 MHz and the input impedance at 6.1 Ohm. The noise at tt rose from 169 to 242 nA against
+  250 (from 200 to 290 nA against 300 at 85 C), because the TIA's voltage noise sees the larger
+  shunt, and the part costs 0.6 mm2 more MIM. It misses 28 dB and takes nine tenths of the
+  noise margin, so it is not kept.
+- **10 Ohm of rsil in series with each TIA input**, so that Chf takes the 50 MHz current ahead
+  of the TIA: 29.0 dB, but with a pole near 24 MHz the band edge fell to 6.7 MHz at the
+  calibrated code. With every CTIA part at 0.45 of its value to bring the edge back to
+  10.0 MHz it reads 25.5 dB, and the TIA's loop, whose feedback factor above the band rises
+  about fivefold, would need compensating again. Not kept.
+- **The twin-T frequency moved**, all three twin-T resistors scaled by 0.45, 0.6 and 0.8
+  (24.0, 23.8 and 23.4 dB) and by 1.25 and 1.5 (22.5 and 22.2 dB); a 1.5 times larger Cfb read
+  22.5 dB, its larger load slowing rejamp. At most 1 dB, so not kept.
+
+The best figure of the three is 27.5 dB, with Chf doubled. The plan's remaining lever, rejamp's
+gain at 50 MHz, is estimated at 2.9 dB for about 2 mW, which would take the filter from 9.9 to
+about 11.9 mW at tt and still leave it near 26 dB; it was not run.
+
 Drawn rejection amplifier
 -------------------------
 
