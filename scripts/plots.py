@@ -22,6 +22,7 @@ DPI = 90
 SAMPLE = re.compile(r".+_sample_\d+")
 STARTUP = ("vdd", "outp", "outn", "vcm", "sump", "sumn", "rfbp", "rfbn", "idd", "itia", "irej")
 RANGES = (("ac", "ac.txt", ("vout", "vin", "tia", "chf", "rej"), "10 MHz range", "tab:blue"),
+          ("ac_wide", "ac_wide.txt", ("vout", "vin", "tia", "chf", "rej"), "20 MHz range", "tab:green"),
           ("ac_low", "ac_low.txt", ("vout", "vin"), "2.5 MHz range", "tab:orange"))
 STEPS = (("step.txt", "10 MHz range", "tab:blue"), ("step_low.txt", "2.5 MHz range", "tab:orange"))
 HOT_C = 85.0
@@ -363,10 +364,11 @@ def response(runs, out):
     gain.grid(True, which="both", linewidth=0.3)
     impedance.axhline(20, color="grey", linewidth=0.5)
     impedance.axvspan(40e6, 200e6, color="grey", alpha=0.1)
+    impedance.axvspan(200e6, 400e6, color="tab:green", alpha=0.05)
     impedance.set_ylabel("differential input impedance (Ohm)")
     impedance.set_xlabel("frequency (Hz)")
     impedance.grid(True, which="both", linewidth=0.3)
-    figure.suptitle(f"Ardvane at tt and at the corners of lowest and highest bandwidth\n{runs.title_core()}, benches ac and ac_low",
+    figure.suptitle(f"Ardvane at tt and at the corners of lowest and highest bandwidth\n{runs.title_core()}, benches ac, ac_wide and ac_low",
                     fontsize=10)
     path = out / "response.png"
     _save(figure, path, runs.read)
