@@ -29,10 +29,13 @@ Cloadn outn 0 2p
 .nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd}
 .include benches/nodeset.inc
 
-* At least 25 points a blocker period, on a grid that the tone window divides evenly. The
-* tone is read over the last microsecond, from 0.5 us, where its gain at tt, ss_cold_highrc,
-* ff_cold_lowrc and ss_hot_lowrc lies within 0.001 dB of that read from 1.5 us.
-.csparam step_s={blocker_mhz > 125 ? 0.1n : 0.2n} stop_s={(tone_start_us + 1) * 1u}
+* blocker_points a blocker period, a grid that the tone window divides evenly for a blocker at a
+* whole number of MHz. At 1 mA, 40 points read the tone within 0.004 dB of 100 points; the
+* model's 5 mA runs take 100. The tone is read over the last microsecond, from 0.5 us, where its
+* gain at tt, ss_cold_highrc, ff_cold_lowrc and ss_hot_lowrc lies within 0.001 dB of that read
+* from 1.5 us.
+.param blocker_points=40
+.csparam step_s={1 / (blocker_points * blocker_mhz * 1meg)} stop_s={(tone_start_us + 1) * 1u}
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(cal_rc)

@@ -61,7 +61,7 @@ Rloadn outn 0 10k
 Cloadn outn 0 2p
 
 * START NEAR VCM
-.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(rfbp)={0.463*vdd} v(rfbn)={0.463*vdd}
+.nodeset v(outp)={0.463*vdd} v(outn)={0.463*vdd} v(inp)={0.463*vdd} v(inn)={0.463*vdd} v(rfbp)={0.463*vdd} v(rfbn)={0.463*vdd}
 .include benches/nodeset.inc
 
 .control

@@ -286,7 +286,7 @@ def filter_ac(header, netlist, folder, macromodels=False):
 
 def tone_gain_dbohm(header, netlist, folder, blocker_ma, blocker_mhz=50, macromodels=True):
     compose("benches/blocker.sp", [header, netlist, *SCHEMATIC_CELLS], folder,
-            {"blocker_ma": blocker_ma, "blocker_mhz": blocker_mhz}, macromodels)
+            {"blocker_ma": blocker_ma, "blocker_mhz": blocker_mhz, "blocker_points": 100}, macromodels)
     time, waves = read_tran(simulate(folder, "blocker.txt"), ("vout", "vin"))
     return tone_gain(time, waves["vout"]), time, waves
 
