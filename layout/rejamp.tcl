@@ -347,10 +347,13 @@ proc cap_row {left right y} {
             if {$nets ne [lindex [device [lindex $names 0]] 0]} {error "$name differs from its row in its nets"}
         }
         lassign [lindex [device [lindex $names 0]] 0] top bottom
-        set pitch [expr {$side + 1.6}]
-        set outer [expr {$mirror * ($::cap_edge + $count * $pitch - 0.4)}]
+        # The metal5 bottom plates are wider than 10 um and run beside each other for their whole
+        # height, so they keep 0.6 um apart (Mn.f) although they share a net.
+        set gap 0.6
+        set pitch [expr {$side + 1.2 + $gap}]
+        set outer [expr {$mirror * ($::cap_edge + $count * $pitch - $gap)}]
         for {set index 0} {$index < $count} {incr index} {
-            set x [expr {$mirror > 0 ? $::cap_edge + $index * $pitch : -$::cap_edge - ($index + 1) * $pitch + 0.4}]
+            set x [expr {$mirror > 0 ? $::cap_edge + $index * $pitch : -$::cap_edge - ($index + 1) * $pitch + $gap}]
             place cap_cmim $x $plate w $side l $side
             rect m5 [expr {$x + 1.0}] [expr {$y + 3.4}] [expr {$x + 2.0}] [expr {$plate + 0.5}]
             rect m6 [expr {$x + $side - 1.8}] [expr {$y + 1.0}] [expr {$x + $side - 0.16}] [expr {$plate + 3.0}]
