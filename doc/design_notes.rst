@@ -512,6 +512,11 @@ Drawn rejection amplifier
 - **Drive spines beside comp_main.** The comp_main spine ran beside drive's for most of the
   cell's height, 17 fF on each drive node. The drive spines keep 1.6 um to their neighbours,
   which took drive from 108 to 95 fF. The unity-gain frequency did not move.
+- **MIM units 0.4 um apart.** The Cslow and Csplit units stood 0.4 um apart, six places
+  against the 0.6 um that Mn.f asks beside a metal5 line wider than 10 um over a run of more
+  than 10 um. Each pair's bottom plates meet in the strap below, so the gap is a notch of one
+  polygon, and the kit's KLayout deck reported no error. A capacitor row's pitch is now the
+  plate and 0.6 um, which widens the cell by 0.4 um.
 
 Benches
 -------

@@ -232,7 +232,9 @@ of the two sides stand together in the middle of the top row, and the compensati
 sit one side each at the ends of the sink and fold rows. A ptap strip on vss runs along every
 NMOS row and an ntap strip on vdd along every PMOS row. Every capacitor is built from equal
 MIM units of at most 30 um a side, which `cells/rejamp.sp` writes as repeated instances. The
-Miller capacitance of each side is a 1.2 pF unit and a 0.4 pF unit behind the switch, each
+units of a row stand 0.6 um apart, as Mn.f asks beside a metal5 line wider than 10 um. Two
+plates joined on one net form a notch, for which the kit's KLayout deck (and signoff's DRC)
+reports no Mn.f error, so the script holds the gap itself. The Miller capacitance of each side is a 1.2 pF unit and a 0.4 pF unit behind the switch, each
 drawn in a row of its own.
 
 Each wiring channel stacks its tracks so that the two half circuits meet mirror images of
@@ -244,8 +246,9 @@ of a mirrored p device differs from its mirror image.
 
 `signoff run signoff/rejamp.toml` ends in SIGNOFF PASS: DRC has zero errors, LVS matches
 (93 devices, 12 ports), and the planted layout fault (the inn replica drawn with its gate on
-inp) is caught by LVS. The cell measures 235.8 um by 245.6 um (57,900 um2). The open-loop
-unity-gain frequency into Cfb and Rfb (`benches/open_loop.sp`) is:
+inp) is caught by LVS. The cell measures 236.2 um by 245.6 um (58,000 um2 in `signoff run
+signoff/rejamp.toml` at commit dc9d2ac). The open-loop unity-gain frequency into Cfb and Rfb
+(`benches/open_loop.sp`) is:
 
 | corner | tt | ss_cold_lowrc | ss_hot_lowrc | ss_hot_highrc | ff_cold_lowrc |
 | --- | --- | --- | --- | --- | --- |
