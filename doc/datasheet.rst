@@ -345,12 +345,12 @@ Power and area
 At tt the filter takes 9.87 mW from 1.2 V: tia_opamp 5.09 mW, rejamp 4.64 mW, bias and range
 driver 0.14 mW (bench startup, after the supply has settled).
 
-Only rejamp is drawn. Its core measures 236.2 um by 245.6 um (58,000 um2 in ``signoff run
-signoff/rejamp.toml`` at commit dc9d2ac), with DRC clean and LVS matched in
-``signoff/rejamp.toml``. The rest of the filter is not drawn. Its MIM plate
-area alone adds up to 1.36 mm2 from the netlists (1.33 mm2 at the top level, of which the
-400 pF shunts to ground take 0.53 mm2, the low-range banks with their trim units 0.54 mm2 and
-the 10 MHz trim units 0.03 mm2), so the drawn filter will take more than that.
+Only rejamp is drawn. Its core measures 236.2 um by 245.6 um (58,000 um2), with DRC clean and
+LVS matched in ``signoff run signoff/rejamp.toml`` at commit dc9d2ac. The rest of the filter
+is not drawn. Its MIM plate area alone adds up to 1.36 mm2 from the netlists (1.33 mm2 at the
+top level, of which the 400 pF shunts to ground take 0.53 mm2, the low-range banks with their
+trim units 0.54 mm2 and the 10 MHz trim units 0.03 mm2), so the drawn filter will take more
+than that.
 
 .. image:: rejamp_layout.png
    :alt: rejamp drawn core

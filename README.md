@@ -232,10 +232,10 @@ of the two sides stand together in the middle of the top row, and the compensati
 sit one side each at the ends of the sink and fold rows. A ptap strip on vss runs along every
 NMOS row and an ntap strip on vdd along every PMOS row. Every capacitor is built from equal
 MIM units of at most 30 um a side, which `cells/rejamp.sp` writes as repeated instances. The
-units of a row stand 0.6 um apart, as Mn.f asks beside a metal5 line wider than 10 um. Two
-plates joined on one net form a notch, for which the kit's KLayout deck (and signoff's DRC)
-reports no Mn.f error, so the script holds the gap itself. The Miller capacitance of each side is a 1.2 pF unit and a 0.4 pF unit behind the switch, each
-drawn in a row of its own.
+units of a row stand 0.6 um apart, as Mn.f asks beside a metal5 line wider than 10 um. The
+kit's KLayout deck, which signoff runs, reports no Mn.f error for the notch between two plates
+joined on one net, so only the script holds this gap. The Miller capacitance of each side is
+a 1.2 pF unit and a 0.4 pF unit behind the switch, each drawn in a row of its own.
 
 Each wiring channel stacks its tracks so that the two half circuits meet mirror images of
 each other's neighbours, and the two halves of a pair whose tracks do not overlap share one
